@@ -1,0 +1,3 @@
+* placeholder, to be designed
+.subckt vfc_pair vdd vss vg sink_a sink_b
+.ends

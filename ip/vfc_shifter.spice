@@ -1,0 +1,3 @@
+* placeholder, to be designed
+.subckt vfc_shifter vdd vss vin vg
+.ends
