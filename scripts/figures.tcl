@@ -1,0 +1,181 @@
+#!/usr/bin/env tclsh
+# usage: tclsh scripts/figures.tcl BENCH [FOLDER]
+# Prints the figures of one bench from the waveforms that its deck wrote.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+
+namespace eval figures {
+    # shares of the span, as the decks name their files
+    variable function_shares {0 0.25 0.5 0.75 1}
+    variable linearity_shares {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
+    variable span 0.5
+    # the counter's gate: gate_cycles of the reference clock in the cosim wrapper
+    variable gate_cycles 100
+    variable printed {}
+}
+
+proc figures::load {folder name} {
+    return [measure::read_wrdata [file join $folder $name.data]]
+}
+
+proc figures::fout {waveform} {
+    return [list [measure::column $waveform time] [measure::column $waveform v(fout)]]
+}
+
+proc figures::say {name value} {
+    variable printed
+    dict set printed $name $value
+    puts [format "%s = %.6g" $name $value]
+}
+
+# frequency of a point, or zero where fout does not oscillate rail to rail
+proc figures::point {folder name vdd} {
+    lassign [fout [load $folder $name]] times values
+    set from [expr {[lindex $times end] / 2.0}]
+    set swings [measure::rail_to_rail $times $values $vdd $from]
+    if {[catch {measure::frequency $times $values $vdd} frequency]} {
+        set frequency 0.0
+        set swings 0
+    }
+    return [list $frequency $swings]
+}
+
+proc figures::frequency {folder name vdd} {
+    lassign [fout [load $folder $name]] times values
+    return [measure::frequency $times $values $vdd]
+}
+
+proc figures::function {folder vdd} {
+    variable function_shares
+    set good 0
+    foreach range {fast slow} {
+        set points {}
+        foreach share $function_shares {
+            set point [point $folder ${range}_$share $vdd]
+            lappend points $point
+            say ${range}_[expr {round(100 * $share)}]_mhz [expr {[lindex $point 0] / 1e6}]
+        }
+        incr good [measure::good_points $points]
+    }
+    say good_points $good
+}
+
+proc figures::fullscale {folder vdd} {
+    set waveform [load $folder fast_1]
+    lassign [fout $waveform] times values
+    set current [measure::column $waveform i(vdd)]
+    say fout_mhz [expr {[measure::frequency $times $values $vdd] / 1e6}]
+    say duty_pct [measure::duty_pct $times $values $vdd]
+    say power_mw [expr {[measure::power $times $values $current $vdd] * 1e3}]
+}
+
+proc figures::gain {folder vdd} {
+    foreach range {fast slow} {
+        set low [frequency $folder ${range}_0.1 $vdd]
+        set high [frequency $folder ${range}_0.9 $vdd]
+        set slope($range) [measure::slope 0.1 $low 0.9 $high]
+    }
+    if {$slope(slow) <= 0} {
+        error "the slow range does not rise with input"
+    }
+    say ratio [expr {$slope(fast) / $slope(slow)}]
+}
+
+proc figures::linearity {folder vdd} {
+    variable linearity_shares
+    variable span
+    foreach range {fast slow} {
+        set frequencies [lmap share $linearity_shares {frequency $folder ${range}_$share $vdd}]
+        set full [frequency $folder ${range}_1 $vdd]
+        say ${range}_error_pct [measure::line_error_pct $linearity_shares $frequencies $full]
+        if {$range eq "fast"} {
+            set line_overdrive [expr {-$span * [measure::zero_input $linearity_shares $frequencies]}]
+        }
+    }
+
+    # the line's intercept moves below the pair's threshold where the delay
+    # bends the top down, so the pair's own vgs - vth bounds the figure too
+    set pair [measure::column [load $folder pair] pair_overdrive]
+    if {[llength $pair] != 1} {
+        error "pair.data holds [llength $pair] values, not one"
+    }
+    say line_overdrive_mv [expr {1e3 * $line_overdrive}]
+    say pair_overdrive_mv [expr {1e3 * [lindex $pair 0]}]
+    say overdrive_mv [expr {1e3 * min($line_overdrive, [lindex $pair 0])}]
+}
+
+proc figures::startup {folder vdd} {
+    set waveform [load $folder startup]
+    lassign [fout $waveform] times values
+    set enable [measure::crossings $times [measure::column $waveform v(en)] [expr {$vdd / 2.0}] rise]
+    if {[llength $enable] != 1} {
+        error "en rises [llength $enable] times, not once"
+    }
+    say start_ns [expr {1e9 * [measure::startup $times $values $vdd [lindex $enable 0]]}]
+}
+
+proc figures::cosim {folder vdd} {
+    variable gate_cycles
+    set waveform [load $folder cosim]
+    lassign [fout $waveform] times values
+    set clock [measure::frequency $times [measure::column $waveform v(clk)] $vdd]
+    set gate [expr {$gate_cycles / $clock}]
+
+    # count and done are the bridged counter outputs, read once done is high
+    set done [measure::column $waveform v(done)]
+    set index [lsearch -exact [lmap level $done {expr {$level > $vdd / 2.0}}] 1]
+    if {$index < 0} {
+        error "done never rises"
+    }
+    set index [expr {min($index + 1, [llength $done] - 1)}]
+    set count 0
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set level [lindex [measure::column $waveform v(count$bit)] $index]
+        if {$level > $vdd / 2.0} {
+            incr count [expr {1 << $bit}]
+        }
+    }
+
+    set frequency [measure::frequency $times $values $vdd 40]
+    say count $count
+    say fout_mhz [expr {$frequency / 1e6}]
+    say count_error [measure::count_error $count $frequency $gate]
+}
+
+proc figures::tempco {folder vdd} {
+    foreach temperature {-40 27 125} {
+        set frequency($temperature) [frequency $folder mid_$temperature $vdd]
+    }
+    set values [lsort -real [list $frequency(-40) $frequency(27) $frequency(125)]]
+    set spread [expr {[lindex $values end] - [lindex $values 0]}]
+    say ppm_per_c [expr {1e6 * $spread / $frequency(27) / 165.0}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh scripts/figures.tcl BENCH \[FOLDER\]"
+        exit 2
+    }
+    set bench [lindex $argv 0]
+    if {$bench ni {function fullscale gain linearity startup cosim tempco}} {
+        puts stderr "no figures for bench $bench"
+        exit 2
+    }
+    if {[llength $argv] == 2} {
+        set folder [lindex $argv 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "SIGNOFF_DIR is not set and no folder was given"
+        exit 2
+    }
+    if {![info exists env(SIGNOFF_VDD)]} {
+        puts stderr "SIGNOFF_VDD is not set"
+        exit 2
+    }
+    if {[catch {figures::$bench $folder $env(SIGNOFF_VDD)} message]} {
+        puts stderr "figures of $bench: $message"
+        exit 1
+    }
+}
