@@ -17,6 +17,7 @@ vsink_b sink_b 0 0.3
 save v(vin) v(vg) i(vsupply) i(vsource) i(vsink_a) i(vsink_b)
 + @m.xpair.xa1.msky130_fd_pr__nfet_01v8[vth] @m.xpair.xa1.msky130_fd_pr__nfet_01v8[vgs]
 + @m.xpair.xa1.msky130_fd_pr__nfet_01v8[vds] @m.xpair.xa1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xpair.xsink_a.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xshifter.xsource.msky130_fd_pr__pfet_01v8[vds] @m.xshifter.xsource.msky130_fd_pr__pfet_01v8[vdsat]
 dc vstep 0 0.5001 0.05
 
@@ -61,6 +62,9 @@ let source_vsd = 1000 * @m.xshifter.xsource.msky130_fd_pr__pfet_01v8[vds][10]
 let source_margin = source_vsd - 1000 * @m.xshifter.xsource.msky130_fd_pr__pfet_01v8[vdsat][10]
 echo "source_vsd_mv = $&source_vsd"
 echo "source_vsd_margin_mv = $&source_margin"
+
+let sink_vdsat = 1000 * @m.xpair.xsink_a.msky130_fd_pr__nfet_01v8[vdsat][10]
+echo "sink_vdsat_mv = $&sink_vdsat"
 
 * matching and supply
 let mismatch = 100 * (is_a[10] / is_b[10] - 1)

@@ -1,0 +1,37 @@
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/vfc_counter.sv rtl/vfc_counter_cosim.sv
+
+.PHONY: all setup rtl sim check test clean
+
+all: rtl
+
+setup:
+	bash scripts/setup.sh
+
+build/rtl/vfc_counter_cosim.vvp: $(RTL) | setup
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+rtl: build/rtl/vfc_counter_cosim.vvp
+
+# transfer table of the converter at typical
+sim: rtl
+	signoff sim signoff/vfc.toml function --corner tt
+	tclsh scripts/transfer.tcl build/signoff/vfc.sim.function/spec/values.csv
+
+# the project's own tests
+check: setup
+	tclsh tests/run.tcl
+
+test: rtl check
+	status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "pending rows (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

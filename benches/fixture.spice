@@ -1,0 +1,12 @@
+* converter in its application: input through 1 kohm, 1 ns edges, 100 fF load
+.include $ROOT/ip/vfc.spice
+
+.param share=0 range_slow=0 enable_at=5n
+
+vdd vdd 0 {vdd}
+vsource source 0 {vin_min + 0.5 * share}
+rsource source vin 1k
+ven en 0 pwl(0 0 {enable_at} 0 {enable_at + 1n} {vdd})
+vslow slow 0 pwl(0 0 1n 0 2n {vdd * range_slow})
+xdut vdd 0 vin en slow fout vfc
+cload fout 0 100f

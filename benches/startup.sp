@@ -1,0 +1,16 @@
+semitone-vfc start-up from enable at the lowest input on the fast range
+.include $ROOT/benches/fixture.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(fout) v(en)
+
+* en rises once the bias has settled from the operating point
+alterparam share = 0
+alterparam enable_at = 20n
+reset
+tran 20p 300n
+wrdata startup.data v(fout) v(en)
+.endc
+.end

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Installs from Debian what the flow uses and this machine lacks.
+set -euo pipefail
+
+declare -A package=(
+    [tclsh]=tcl
+    [iverilog]=iverilog
+    [ngspice]=ngspice
+    [make]=make
+)
+
+missing=()
+for tool in "${!package[@]}"; do
+    command -v "$tool" >/dev/null 2>&1 || missing+=("${package[$tool]}")
+done
+
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "setup: installing ${missing[*]}"
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -q
+    apt-get install -y -q "${missing[@]}"
+fi
+
+# signoff is the sign-off command of the machine, not a package
+if ! command -v signoff >/dev/null 2>&1; then
+    echo "setup: signoff is not on PATH; it is needed for sign-off" >&2
+    exit 1
+fi
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
+    echo "setup: PDK_ROOT does not hold sky130A" >&2
+    exit 1
+fi
+echo "setup: tools present"
