@@ -18,7 +18,7 @@ rtl: build/rtl/vfc_counter_cosim.vvp
 # transfer table of the converter at typical
 sim: rtl
 	signoff sim signoff/vfc.toml function --corner tt
-	tclsh scripts/transfer.tcl build/signoff/vfc.sim.function/spec/values.csv
+	tclsh scripts/transfer.tcl build/signoff/vfc.sim.function/spec/function/tt 1.8
 
 # the project's own tests
 check: setup
