@@ -21,7 +21,7 @@ save v(vin) v(vg) i(vsupply) i(vsource) i(vsink_a) i(vsink_b)
 + @m.xshifter.xsource.msky130_fd_pr__pfet_01v8[vds] @m.xshifter.xsource.msky130_fd_pr__pfet_01v8[vdsat]
 dc vstep 0 0.5001 0.05
 
-* sink currents, input steps of 50 mV
+* sink currents, input steps of 50 mv
 let is_a = -1e6 * i(vsink_a)
 let is_b = -1e6 * i(vsink_b)
 let k = 0
@@ -38,19 +38,20 @@ let gain = (v(vg)[10] - v(vg)[0]) / (v(vin)[10] - v(vin)[0])
 echo "shifter_gain = $&gain"
 
 * pair overdrive at the bottom, from the model and from a square-root fit
+* over 10 to 90% of the span, the window of the linearity rows
 let vov = @m.xpair.xa1.msky130_fd_pr__nfet_01v8[vgs] - @m.xpair.xa1.msky130_fd_pr__nfet_01v8[vth]
 let overdrive = 1000 * vov[0]
 echo "overdrive_mv = $&overdrive"
-let x = v(vin)
-let y = sqrt(is_a)
+let x = v(vin)[1,9]
+let y = sqrt(is_a[1,9])
 let mx = mean(x)
 let my = mean(y)
 let slope = mean((x - mx) * (y - my)) / mean((x - mx) * (x - mx))
 let zero = mx - my / slope
-let overdrive_fit = 1000 * (x[0] - zero)
+let overdrive_fit = 1000 * (v(vin)[0] - zero)
 echo "overdrive_fit_mv = $&overdrive_fit"
 let residual = y - (my + slope * (x - mx))
-let fit_error = 100 * vecmax(abs(residual)) / y[10]
+let fit_error = 100 * vecmax(abs(residual)) / sqrt(is_a[10])
 echo "sqrt_fit_error_pct = $&fit_error"
 
 * headroom at the top of the span
@@ -63,6 +64,7 @@ let source_margin = source_vsd - 1000 * @m.xshifter.xsource.msky130_fd_pr__pfet_
 echo "source_vsd_mv = $&source_vsd"
 echo "source_vsd_margin_mv = $&source_margin"
 
+* sink saturation margin
 let sink_vdsat = 1000 * @m.xpair.xsink_a.msky130_fd_pr__nfet_01v8[vdsat][10]
 echo "sink_vdsat_mv = $&sink_vdsat"
 
@@ -80,7 +82,7 @@ let supply_top = supply[10]
 echo "supply_bottom_ua = $&supply_bottom"
 echo "supply_top_ua = $&supply_top"
 
-* sink saturation, full scale with the sinks at 0.15 V
+* sink saturation, full scale with the sinks at 0.15 v and 0.1 v
 let full_a = is_a[10]
 set full_a = $&full_a
 alter vsink_a dc = 0.15
@@ -90,5 +92,11 @@ op
 let low = -1e6 * i(vsink_a)
 let drop = 100 * (1 - low / $full_a)
 echo "sink_drop_pct = $&drop"
+alter vsink_a dc = 0.1
+alter vsink_b dc = 0.1
+op
+let low = -1e6 * i(vsink_a)
+let drop = 100 * (1 - low / $full_a)
+echo "sink_drop_100_pct = $&drop"
 .endc
 .end

@@ -1,19 +1,26 @@
 .subckt vfc_pair vdd vss vg sink_a sink_b
 
 * square-law pair
-xa1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two 0.9/4 units a side for an abba row, 40 uA at 0.7 v of overdrive at tt
+xa1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xb1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xb2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xa2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 ad=0.26 as=0.26 pd=2.38 ps=2.38
+* wire load estimate
 cpdrain pdrain vss 5f
 
 * pmos mirror
+* lvt at l=1 because the pfet_01v8 threshold rises with length, and w=60
+* keeps the pair drain 0.19 v above its top overdrive at ss_cold
 xpdiode pdrain pdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xpout ndrain pdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* wire load estimate
 cndrain ndrain vss 5f
 
 * nmos mirror
-xndiode ndrain ndrain vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xsink_a sink_a ndrain vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xsink_b sink_b ndrain vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* w/l=30 gives 0.09 v of vdsat at full scale, ss_cold. wider buys little
+* because the sinks sit in moderate inversion, and adds drain capacitance.
+xndiode ndrain ndrain vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xsink_a sink_a ndrain vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xsink_b sink_b ndrain vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 .ends
