@@ -10,7 +10,7 @@ save v(fout) v(xdut.vg)
 alterparam share = 0
 reset
 op
-let pair_overdrive = v(xdut.vg) - @m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8[vth]
+let pair_overdrive = v(xdut.vg) - @m.xdut.xcore.xpair.xa1.msky130_fd_pr__nfet_01v8[vth]
 wrdata pair.data pair_overdrive
 
 foreach point 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1

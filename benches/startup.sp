@@ -10,7 +10,7 @@ save v(fout) v(en)
 alterparam share = 0
 alterparam enable_at = 20n
 reset
-tran 20p 300n
+tran 50p 600n
 wrdata startup.data v(fout) v(en)
 .endc
 .end
