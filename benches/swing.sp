@@ -7,9 +7,9 @@ vsupply vdd 0 {vdd}
 
 * sinks, mirrored from the reference current
 iref vdd mirror 40u
-xdiode mirror mirror 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xsink_a sink_a mirror 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xsink_b sink_b mirror 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xdiode mirror mirror 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xsink_a sink_a mirror 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xsink_b sink_b mirror 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * enable and range
 venable enable_source 0 pwl(0 0 2n 0 3n {vdd})
@@ -28,6 +28,7 @@ save v(sink_a) v(sink_b) v(drain_a) v(drain_b)
 set points = ( 3 5 8 12 18 26 34 40 )
 
 * fast range sweep
+* the period guess is generous so that the third to eighth rising crossings fall inside every run
 foreach ua $points
   let current = $ua * 1e-6
   let guess = 1 / (120e6 * sqrt($ua / 40))
@@ -97,6 +98,34 @@ let gain = mean((overdrive - x_mean) * (frequency - y_mean)) / mean((overdrive -
 let error = frequency - y_mean - gain * (overdrive - x_mean)
 let error_pct = 100 * vecmax(abs(error)) / $core_40
 echo "linearity_error_pct = $&error_pct"
+
+* slow range at 10 and 90% of the span
+alterparam range = 1
+reset
+save v(drain_a) v(drain_b)
+foreach ua 5 34
+  let current = $ua * 1e-6
+  let guess = 1 / (12e6 * sqrt($ua / 40))
+  let tstop = 3n + 16 * guess
+  let tmax = guess / 400
+  alter iref dc = $&current
+  tran $&tmax $&tstop 0 $&tmax
+  let vdrain = v(drain_a) - v(drain_b)
+  let start = 0
+  let stop = 0
+  meas tran start when vdrain=0 rise=3
+  meas tran stop when vdrain=0 rise=8
+  if stop <= start
+    echo "error: no settled oscillation at $ua uA, slow range"
+    quit 1
+  end
+  let slow_mhz = 5e-6 / (stop - start)
+  echo "slow_mhz_is$ua = $&slow_mhz"
+  set slow_$ua = $&slow_mhz
+  destroy all
+end
+let ratio = ($core_34 - $core_5) / ($slow_34 - $slow_5)
+echo "gain_ratio = $&ratio"
 .endc
 
 .end

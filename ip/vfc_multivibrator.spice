@@ -1,23 +1,30 @@
 .subckt vfc_multivibrator vdd vss sink_a sink_b slow en drain_a drain_b
 
 * loads
-xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+* 4 uA/um at full scale: narrower raises the swing law at tt, wider keeps the sinks saturated at ss_cold
+xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
 
 * drivers
-* each sits in its own isolated p-well with the body on its source, which saves the body effect
-* in the headroom at ss_cold
-xdriver_a drain_a drain_b sink_a sink_a sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xdriver_b drain_b drain_a sink_b sink_b sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+* 2.5 uA/um at full scale, gm about 1.5 times the load's at balance. Wider adds gate charge on the
+* drains and slows the regeneration. Each sits in its own isolated p-well with the body on its source.
+xdriver_a drain_a drain_b sink_a sink_a sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xdriver_b drain_b drain_a sink_b sink_b sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * timing capacitors
+* c_fast of 0.25 pF sets the full-scale core near 360 MHz at tt
 xfast sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xswitch_a sink_a slow slow_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.29 ps=10.58
-xswitch_b sink_b slow slow_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.29 ps=10.58
-xslow slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+* switches near 70 ohm by hand estimate, so the drop at full scale stays under a tenth of the swing
+xswitch_a sink_a slow slow_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xswitch_b sink_b slow slow_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* c_slow sized from the simulated gain ratio, not from the capacitor ratio
+xslow slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * enable clamp
+* while en is low, drain_b is held at vdd so that driver a conducts, and the capacitor is shorted,
+* so the first ramp after en rises starts at zero rather than at a full load vsg
 xclamp drain_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshort sink_a en sink_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire load estimate
 csink_a sink_a vss 5f
