@@ -1,0 +1,149 @@
+`timescale 1ns/1ps
+
+module vfc_counter #(
+    parameter int TIMEOUT_CYCLES = 128
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [11:0] gate_cycles,
+    input  logic        fin,
+    output logic [15:0] count,
+    output logic        done
+);
+
+    typedef enum logic [2:0] {IDLE, CLEAR, OPEN, WAIT, HOLD} state_t;
+
+    state_t      state;
+    logic [11:0] timer;
+    logic        reset_meta, reset_clk_n;
+    logic        start_last;
+    logic        gate;
+    logic        fin_clear, fin_freeze;
+    logic        ready_meta, ready_clk;
+
+    logic        gate_meta, gate_fin;
+    logic        active, closing, ready;
+    logic [1:0]  prescale;
+    logic        carry;
+    logic [13:0] upper;
+
+    // reference domain reset, released on clk
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {reset_meta, reset_clk_n} <= 2'b00;
+        else        {reset_meta, reset_clk_n} <= {1'b1, reset_meta};
+
+    // ready back into the reference domain
+    always_ff @(posedge clk or negedge reset_clk_n)
+        if (!reset_clk_n) {ready_meta, ready_clk} <= 2'b00;
+        else              {ready_meta, ready_clk} <= {ready, ready_meta};
+
+    // gate sequence
+    always_ff @(posedge clk or negedge reset_clk_n) begin
+        if (!reset_clk_n) begin
+            state      <= IDLE;
+            timer      <= '0;
+            start_last <= 1'b0;
+            gate       <= 1'b0;
+            fin_clear  <= 1'b1;
+            fin_freeze <= 1'b1;
+            count      <= '0;
+            done       <= 1'b0;
+        end else begin
+            start_last <= start;
+            case (state)
+                IDLE:
+                    if (start && !start_last) begin
+                        done       <= 1'b0;
+                        fin_clear  <= 1'b1;
+                        fin_freeze <= 1'b1;
+                        timer      <= '0;
+                        state      <= CLEAR;
+                    end
+
+                // The fin side leaves reset one cycle before the gate opens, so every
+                // fin-domain flop sees its reset value on D at the release.
+                CLEAR: begin
+                    timer <= timer + 1'b1;
+                    if (timer == 12'd2) begin
+                        fin_clear  <= 1'b0;
+                        fin_freeze <= 1'b0;
+                    end
+                    if (timer == 12'd3) begin
+                        timer <= gate_cycles - 1'b1;
+                        if (gate_cycles != '0) begin
+                            gate  <= 1'b1;
+                            state <= OPEN;
+                        end else begin
+                            timer <= '0;
+                            state <= WAIT;
+                        end
+                    end
+                end
+
+                OPEN:
+                    if (timer == '0) begin
+                        gate  <= 1'b0;
+                        state <= WAIT;
+                    end else begin
+                        timer <= timer - 1'b1;
+                    end
+
+                WAIT:
+                    if (ready_clk) begin
+                        count <= {upper, prescale};
+                        done  <= 1'b1;
+                        state <= IDLE;
+                    end else if (timer == TIMEOUT_CYCLES - 1) begin
+                        fin_freeze <= 1'b1;
+                        timer      <= '0;
+                        state      <= HOLD;
+                    end else begin
+                        timer <= timer + 1'b1;
+                    end
+
+                // a frozen counter may still hold a carry that no fin edge landed
+                HOLD: begin
+                    timer <= timer + 1'b1;
+                    if (timer == 12'd2) begin
+                        count <= {upper + 14'(carry), prescale};
+                        done  <= 1'b1;
+                        state <= IDLE;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // gate into the fin domain
+    always_ff @(posedge fin or posedge fin_freeze)
+        if (fin_freeze) begin
+            {gate_meta, gate_fin} <= 2'b00;
+            active  <= 1'b0;
+            closing <= 1'b0;
+            ready   <= 1'b0;
+        end else begin
+            {gate_meta, gate_fin} <= {gate, gate_meta};
+            active  <= gate_fin;
+            closing <= active && !gate_fin;
+            if (closing) ready <= 1'b1;
+        end
+
+    // prescaler and registered carry
+    always_ff @(posedge fin or posedge fin_clear)
+        if (fin_clear) begin
+            prescale <= '0;
+            carry    <= 1'b0;
+            upper    <= '0;
+        end else if (gate_fin) begin
+            prescale <= prescale + 1'b1;
+            carry    <= (prescale == 2'd3);
+            upper    <= upper + 14'(carry);
+        end else if (active) begin
+            carry <= 1'b0;
+            upper <= upper + 14'(carry);
+        end
+
+endmodule
