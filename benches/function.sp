@@ -10,7 +10,7 @@ foreach point 0 0.25 0.5 0.75 1
   alterparam share = $point
   alterparam range_slow = 0
   reset
-  tran 20p 300n
+  tran 50p 500n
   wrdata fast_{$point}.data v(fout)
 end
 
@@ -18,7 +18,7 @@ foreach point 0 0.25 0.5 0.75 1
   alterparam share = $point
   alterparam range_slow = 1
   reset
-  tran 200p 3u
+  tran 500p 5u
   wrdata slow_{$point}.data v(fout)
 end
 .endc

@@ -17,7 +17,7 @@ foreach point 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
   alterparam share = $point
   alterparam range_slow = 0
   reset
-  tran 20p 300n
+  tran 50p 500n
   wrdata fast_{$point}.data v(fout)
 end
 
@@ -25,7 +25,7 @@ foreach point 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
   alterparam share = $point
   alterparam range_slow = 1
   reset
-  tran 200p 3u
+  tran 500p 5u
   wrdata slow_{$point}.data v(fout)
 end
 .endc
