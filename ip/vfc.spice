@@ -1,4 +1,4 @@
-.param vin_min=0.12
+.param vin_min=0.3
 
 .subckt vfc vdd vss vin en slow fout
 xshifter vdd vss vin vg vfc_shifter

@@ -2,8 +2,8 @@
 
 * loads
 * 4 uA/um at full scale: narrower raises the swing law at tt, wider keeps the sinks saturated at ss_cold
-xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
-xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
 
 * drivers
 * 2.5 uA/um at full scale, gm about 1.5 times the load's at balance. Wider adds gate charge on the

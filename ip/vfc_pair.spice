@@ -2,10 +2,10 @@
 
 * square-law pair
 * two 0.9/4 units a side for an abba row, 40 uA at 0.7 v of overdrive at tt
-xa1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 ad=0.26 as=0.26 pd=2.38 ps=2.38
-xb1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 ad=0.26 as=0.26 pd=2.38 ps=2.38
-xb2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 ad=0.26 as=0.26 pd=2.38 ps=2.38
-xa2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=4 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xa1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xb1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xb2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xa2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * wire load estimate
 cpdrain pdrain vss 5f
 
