@@ -1,24 +1,26 @@
 .subckt vfc_multivibrator vdd vss sink_a sink_b slow en drain_a drain_b
 
 * loads
-* 4 uA/um at full scale: narrower raises the swing law at tt, wider keeps the sinks saturated at ss_cold
-xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
-xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+* 6 uA/um at full scale. Narrower keeps the swing law and the loop gain at the bottom of the
+* span (at 20 um the core stops at vin_min at ff_cold); wider would give the sinks headroom at ss_cold.
+xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * drivers
-* 2.5 uA/um at full scale, gm about 1.5 times the load's at balance. Wider adds gate charge on the
-* drains and slows the regeneration. Each sits in its own isolated p-well with the body on its source.
-xdriver_a drain_a drain_b sink_a sink_a sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xdriver_b drain_b drain_a sink_b sink_b sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* 1.2 uA/um at full scale. 40 um against 32 lowers vgs at ss_cold and brings the gain ratio of
+* ss_cold and ss_hot closer; more adds gate charge on the drains and slows the regeneration.
+* Each sits in its own isolated p-well with the body on its source.
+xdriver_a drain_a drain_b sink_a sink_a sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xdriver_b drain_b drain_a sink_b sink_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * timing capacitors
-* c_fast of 0.25 pF sets the full-scale core near 360 MHz at tt
+* c_fast of 0.25 pF sets the full-scale core near 340 MHz at tt and 170 MHz at ss_hot
 xfast sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * switches near 70 ohm by hand estimate, so the drop at full scale stays under a tenth of the swing
 xswitch_a sink_a slow slow_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xswitch_b sink_b slow slow_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* c_slow sized from the simulated gain ratio, not from the capacitor ratio
-xslow slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* c_slow sized from the simulated gain ratios of ss_cold and ss_hot, not from the capacitor ratio
+xslow slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=35.6 l=35.6
 
 * enable clamp
 * while en is low, drain_b is held at vdd so that driver a conducts, and the capacitor is shorted,

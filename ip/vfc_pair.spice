@@ -1,7 +1,7 @@
 .subckt vfc_pair vdd vss vg sink_a sink_b
 
 * square-law pair
-* two 0.9/4 units a side for an abba row, 40 uA at 0.7 v of overdrive at tt
+* two 0.7/4 units a side for an abba row, 46 uA at 0.83 v of overdrive at tt
 xa1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xb1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xb2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
