@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/vfc_counter.sv rtl/vfc_counter_cosim.sv
 
-.PHONY: all setup rtl sim check test clean
+.PHONY: all setup rtl sim check swing test clean
 
 all: rtl
 
@@ -24,7 +24,11 @@ sim: rtl
 check: setup
 	tclsh tests/run.tcl
 
-test: rtl check
+# the swing and switching delay of the multivibrator, a design bench with no row
+swing: setup
+	signoff sim signoff/vfc.toml swing --corner tt,ss_cold
+
+test: rtl check swing
 	status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
