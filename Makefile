@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/vfc_counter.sv rtl/vfc_counter_cosim.sv
 
-.PHONY: all setup rtl sim check swing test clean
+.PHONY: all setup rtl sim check swing test plots clean
 
 all: rtl
 
@@ -36,6 +36,11 @@ test: rtl check swing
 	echo "pending rows (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+# datasheet curves from the last whole signoff run
+plots:
+	bash scripts/setup.sh plots
+	tclsh scripts/plots.tcl build/signoff/vfc/spec doc/transfer.png
 
 clean:
 	rm -rf build

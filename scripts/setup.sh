@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # Installs from Debian what the flow uses and this machine lacks.
+# usage: setup.sh [plots]
 set -euo pipefail
 
 declare -A package=(
@@ -8,6 +9,9 @@ declare -A package=(
     [ngspice]=ngspice
     [make]=make
 )
+if [ "${1:-}" = plots ]; then
+    package[gnuplot]=gnuplot-nox
+fi
 
 missing=()
 for tool in "${!package[@]}"; do
