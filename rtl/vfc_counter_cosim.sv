@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module vfc_counter_cosim (
     input  logic [3:0]  in,
