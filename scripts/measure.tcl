@@ -80,14 +80,20 @@ proc measure::crossings {times values level direction} {
     return $result
 }
 
-# Frequency over the last count whole periods, from rising edges at half of vdd.
+# Frequency over the last count whole periods, from rising edges at half of
+# vdd. An output whose last edge lies more than two periods before the end of
+# the record has stopped, and has no frequency.
 proc measure::frequency {times values vdd {count 4}} {
     set edges [crossings $times $values [expr {$vdd / 2.0}] rise]
     if {[llength $edges] < $count + 1} {
         error "[llength $edges] rising edges, fewer than the [expr {$count + 1}] needed"
     }
     set last [lrange $edges end-$count end]
-    return [expr {$count / ([lindex $last end] - [lindex $last 0])}]
+    set period [expr {([lindex $last end] - [lindex $last 0]) / double($count)}]
+    if {[lindex $times end] - [lindex $last end] > 2 * $period} {
+        error "the output stopped after [format %.4g [lindex $last end]] s"
+    }
+    return [expr {1.0 / $period}]
 }
 
 # Share of time high, in percent, over the last count whole periods.
@@ -165,6 +171,9 @@ proc measure::startup {times values vdd enable_time {tolerance 0.1} {count 4}} {
         error "[llength $edges] rising edges after enable, fewer than the [expr {$count + 2}] needed"
     }
     set settled [expr {([lindex $edges end] - [lindex $edges end-$count]) / double($count)}]
+    if {[lindex $times end] - [lindex $edges end] > 2 * $settled} {
+        error "the output stopped after [format %.4g [lindex $edges end]] s"
+    }
     foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
         if {abs(($next - $edge) - $settled) <= $tolerance * $settled} {
             return [expr {$edge - $enable_time}]

@@ -49,7 +49,7 @@ foreach {corner vdd} $corners {
 
 set script [file join $work transfer.gp]
 set channel [open $script w]
-puts $channel "set terminal pngcairo size 900,380 font ',10'
+puts $channel "set terminal pngcairo size 900,380 font ',10' noenhanced
 set output '$output'
 set multiplot layout 1,2
 set grid

@@ -96,6 +96,13 @@ test frequency-stopped {a flat output fails} -body {
     measure::frequency {0 1e-9 2e-9} {0 0 0} 1.8
 } -returnCodes error -match glob -result {0 rising edges*}
 
+test frequency-died {an output that stops after some periods has no frequency} -body {
+    lassign [square 100e6 0.5 60e-9] times values
+    lappend times 200e-9
+    lappend values 0.0
+    measure::frequency $times $values 1.8
+} -returnCodes error -match glob -result {the output stopped after*}
+
 test duty-low {a 30% high square reads 30%} -body {
     lassign [square 100e6 0.3 60e-9] times values
     format %.2f [measure::duty_pct $times $values 1.8]
@@ -156,6 +163,13 @@ test startup-unsettled {an output whose periods alternate never settles and fail
     }
     measure::startup $times $values 1.8 5e-9
 } -returnCodes error -match glob -result {no period settles*}
+
+test startup-died {an output that starts and then stops fails} -body {
+    lassign [startup_wave] times values
+    lappend times 300e-9
+    lappend values 0
+    measure::startup $times $values 1.8 5e-9
+} -returnCodes error -match glob -result {the output stopped after*}
 
 # lines
 
