@@ -1,10 +1,11 @@
 .subckt vfc_multivibrator vdd vss sink_a sink_b slow en drain_a drain_b
 
 * loads
-* 6 uA/um at full scale. Narrower keeps the swing law and the loop gain at the bottom of the
-* span (at 20 um the core stops at vin_min at ff_cold); wider would give the sinks headroom at ss_cold.
-xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* 7.7 uA/um at full scale. At the bottom of the span the loads must stay far enough into
+* inversion to keep the loop gain above one: at 16 um the core stops at vin_min at ff_cold.
+* Wider would give the sinks headroom at ss_cold.
+xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=8 ad=1.89 as=2.36 pd=15.32 ps=19.15
+xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=8 ad=1.89 as=2.36 pd=15.32 ps=19.15
 
 * drivers
 * 1.2 uA/um at full scale. 40 um against 32 lowers vgs at ss_cold and brings the gain ratio of

@@ -1,11 +1,12 @@
 .subckt vfc_pair vdd vss vg sink_a sink_b
 
 * square-law pair
-* two 0.7/4 units a side for an abba row, 46 uA at 0.83 v of overdrive at tt
-xa1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xb1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xb2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xa2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* two 0.75/4 units a side for an abba row, 50 uA at 0.83 v of overdrive at tt, so the
+* narrow loads still reach 80 MHz at ss_hot
+xa1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xb1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xb2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xa2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
 * wire load estimate
 cpdrain pdrain vss 5f
 
