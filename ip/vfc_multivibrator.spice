@@ -8,14 +8,15 @@ xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=8 ad=1.89
 xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=8 ad=1.89 as=2.36 pd=15.32 ps=19.15
 
 * drivers
-* 1.2 uA/um at full scale. 40 um against 32 lowers vgs at ss_cold and brings the gain ratio of
+* 2.5 uA/um at full scale. 40 um against 32 lowers vgs at ss_cold and brings the gain ratio of
 * ss_cold and ss_hot closer; more adds gate charge on the drains and slows the regeneration.
 * Each sits in its own isolated p-well with the body on its source.
 xdriver_a drain_a drain_b sink_a sink_a sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xdriver_b drain_b drain_a sink_b sink_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * timing capacitors
-* c_fast of 0.25 pF sets the full-scale core near 340 MHz at tt and 170 MHz at ss_hot
+* c_fast of 0.25 pF sets the full-scale core near 320 MHz at tt and 164 MHz at ss_hot; smaller
+* couples the sources too weakly and the core stops at vin_min at ff_cold
 xfast sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * switches near 70 ohm by hand estimate, so the drop at full scale stays under a tenth of the swing
 xswitch_a sink_a slow slow_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
