@@ -54,7 +54,8 @@ Results
 -------
 
 The tables below are from signoff sim, bench swing, schematic, corners tt and ss_cold, with the
-sizes of the next section.
+first sizes, listed in the next section. The sizes in ip/ moved on once the whole converter ran
+at every corner, as the last section describes, and ``make swing`` runs this bench on them.
 
 Corner tt (1.8 V, 27 C):
 
@@ -166,3 +167,26 @@ At ff_cold the swing falls to 15 mV at 8 uA and the oscillation is close to sinu
 gives the worst figure, 2.51%. The slow-range frequency at 5 uA is higher at ss_hot and ff_cold
 (7.07 and 6.99 MHz) than at tt (4.33 MHz), which has not yet been explained, and the slow range is
 not checked for linearity by this bench.
+
+Sizes after the converter runs
+------------------------------
+
+The whole converter, run at every corner by signoff, showed two limits that this bench does not
+reach. Over the 12:1 current range of the first pair, the nearly constant swing at the bottom bent
+the converter's curve so far that the fast range's line reached zero only 55 mV below vin_min
+(overdrive_bottom) and the slow range deviated by 3.7%. The pair now runs about 0.34 V of
+overdrive at vin_min, so Is moves about 5:1 over the span, between about 10 and 50 uA at tt.
+With the higher bottom current and loads of 16 um or more, the core stopped after a few periods at
+vin_min on the fast range at ff_cold, because the loads near weak inversion no longer leave a loop
+gain above one. The loads are now 13 um and the drivers 40 um, and C_slow is 35.6 x 35.6 um
+(2.56 pF), sized from the gain ratios at ss_cold and ss_hot. The notes in doc/failures/ give the
+runs.
+
+================= ============================== =======================================================
+Device            Size                           Reason
+================= ============================== =======================================================
+loads             pfet_01v8, W/L = 13/0.15, nf 8 loop gain at vin_min at ff_cold; 16 um stops there
+drivers           nfet_01v8_lvt, 40/0.15, nf 8   lower Vgs at ss_cold, ratio of ss_cold and ss_hot closer
+C_fast            cap_mim_m3_1, 11 x 11 um       smaller couples the sources too weakly at ff_cold
+C_slow            cap_mim_m3_1, 35.6 x 35.6 um   gain ratio between ss_cold and ss_hot
+================= ============================== =======================================================

@@ -1,0 +1,88 @@
+# semitone-vfc
+
+semitone-vfc is a voltage-to-frequency converter macro for SKY130. It turns an analog input of 0.5 V span into a pulse rate that reaches 80 MHz or more at full scale on its fast range, with a second range ten times slower, and a gated counter in SystemVerilog turns that rate into a code. It serves chips that digitise slow sensor and supply voltages through a counter.
+
+The converter is a square-law linearised relaxation oscillator after the v.c.o. of "Integrated voltage-controlled oscillator circuit using single-channel m.o.s. technology" (S. Can and C.A.T. Salama, IEE Journal on Electronic Circuits and Systems, 1978, equations 5 to 9). A source-coupled multivibrator swings its timing capacitor by an amount that grows with the square root of its charging current, so its frequency grows with the square root of that current. A matched nfet_01v8 pair in saturation sets the current, which is square-law in the pair's overdrive, so the frequency becomes linear in the input.
+
+```
+ vin ──► vfc_shifter ──vg──► ┌──────────────── vfc_core ─────────────────┐
+         nfet diode in its   │ vfc_pair: nfet_01v8 pair ─► pfet_lvt mirror│
+         own p-well, pfet    │           ─► nfet mirror ─► two sinks      │
+         source              │ vfc_multivibrator: nfet_01v8_lvt drivers,  │
+ slow, en ─────────────────► │   pfet_01v8 loads, C_fast, C_slow switched │
+                             └────────── drain_a, drain_b ────────────────┘
+                                               │
+                                               ▼
+          vfc_output: squarer ─► divide by 2 (reset by en) ─► buffer ─► fout ─► vfc_counter
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | supply of every block |
+| vss | supply | 0 V | ground and substrate |
+| vin | input | vin_min to vin_min + 0.5 V | analog input; it sinks the shifter bias (at most 2 uA) |
+| en | input | CMOS | high runs; low clamps the multivibrator and resets the divider, with the bias left running |
+| slow | input | CMOS | high selects the slow range (about a tenth of the gain) |
+| fout | output | CMOS | pulse output, 50% duty, drives 100 fF |
+
+vin_min is the parameter `vin_min` of ip/vfc.spice.
+
+vfc_counter (rtl/vfc_counter.sv) counts the rising edges of fout while a gate of gate_cycles reference clocks is open. The gate is opened and closed in the clk domain and carried into the fin domain by a two-flop synchroniser, and a 2-bit prescaler with a registered carry keeps the fin domain short. When fin stops (en low) or is slower than the gate, a timeout of 128 clk cycles after the gate closes returns done with the edges seen so far.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | reference clock (50 MHz) |
+| rst_n | input | 1 | asynchronous reset, synchronous release |
+| start | input | 1 | a rising edge opens a gate |
+| gate_cycles | input | 12 | gate length in clk cycles (100 for 2 us) |
+| fin | input | 1 | fout of the converter |
+| count | output | 16 | fin rising edges in the last gate |
+| done | output | 1 | count is valid; cleared at start |
+
+## Results
+
+The figures below are from one `signoff run signoff/vfc.toml` on the schematic (every block as transistors with junction areas and estimated wire loads, no layout), at the four corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). vin_min is 0.3 V.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| good points, 5 inputs on each range | at least 10 | 10 | 10 | 10 | 10 | met |
+| fout at full scale, fast range | at least 80 MHz | 159.7 | 119.7 | 81.8 | 289.9 | met |
+| gain ratio, fast over slow | 8 to 12 | 9.65 | 6.98 | 11.36 | 8.40 | missed at ss_cold |
+| gain ratio under mismatch, 20 samples at tt | 8 to 12 | 9.60 to 9.78 | | | | met |
+| linearity, fast range | at most 2% of full scale | 0.45 | 4.74 | 0.66 | 0.40 | missed at ss_cold |
+| linearity, slow range | at most 2% of full scale | 0.74 | 0.36 | 0.78 | 0.55 | met |
+| pair overdrive at vin_min | at least 100 mV | 291 | 300 | 205 | 350 | met |
+| duty cycle at full scale | 45 to 55% | 48.7 | 47.7 | 49.2 | 48.3 | met |
+| start-up at vin_min | at most 200 ns | 54.0 | 53.7 | 104.7 | 27.8 | met |
+| power at full scale | at most 1.5 mW at tt | 0.593 | | | | met |
+| counter in the loop, 2 us gate | at most 1 count | 0.11 | 0.59 | 0.34 | 0.13 | met |
+| temperature coefficient at mid-scale (stretch) | at most 1500 ppm/C | 4142 | | | | missed, gates nothing |
+
+The pair overdrive is the lower of the fast-range line's zero-frequency input and the pair's simulated vgs - vth at vin_min. The model rows and the counter's bench, reset test and flow are not built yet. signoff/pending lists every row that is not met and every part that is not built, so the last line of `signoff run` is `SIGNOFF OPEN`, not `SIGNOFF PASS`: the converter is not signed off. doc/datasheet.rst has the transfer curves, and doc/failures/ the cause of each miss.
+
+## Use
+
+Two commands do all the set-up on a fresh machine and run the design:
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the counter for co-simulation, runs the converter at typical and prints its transfer table (input against fout on both ranges) |
+| `make test` | what CI runs: builds everything from source, runs the project's own tests, runs the swing bench at tt and ss_cold, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
+
+`make plots` redraws doc/transfer.png from the last whole signoff run, and installs gnuplot where it is missing.
+
+The project needs `signoff`, the sign-off command of this machine, on PATH, and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending. The set-up script installs tclsh, Icarus Verilog and ngspice from Debian where they are missing.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| ip/ | one hand-written SPICE subcircuit for each block, and the top level vfc |
+| rtl/ | vfc_counter and its d_cosim wrapper |
+| benches/ | plain ngspice decks, one for each measurement, and the fixture they share |
+| scripts/ | the waveform measurements that the benches print their figures with, and the set-up script |
+| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| tests/ | tests of the measurements, and their inputs in tests/cases/ |
+| doc/ | the design review, the swing study, the datasheet and one note for each design failure |
