@@ -13,6 +13,21 @@ namespace eval figures {
     # the counter's gate: gate_cycles of the reference clock in the cosim wrapper
     variable gate_cycles 100
     variable printed {}
+    variable netlist [file join [file dirname [file dirname [file normalize [info script]]]] ip vfc.spice]
+}
+
+# the bottom of the input span, from the top level netlist
+proc figures::vin_min {{path ""}} {
+    if {$path eq ""} {
+        set path $figures::netlist
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param\s+vin_min\s*=\s*([0-9.eE+-]+)\s*$} $text -> value]} {
+        error "$path sets no vin_min"
+    }
+    return $value
 }
 
 proc figures::load {folder name} {

@@ -12,13 +12,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv runs output
 
-set channel [open [file join $here .. ip vfc.spice]]
-set netlist [read $channel]
-close $channel
-if {![regexp -line {^\.param\s+vin_min\s*=\s*([0-9.eE+-]+)} $netlist -> vin_min]} {
-    puts stderr "ip/vfc.spice sets no vin_min"
-    exit 1
-}
+set vin_min [figures::vin_min]
 
 set corners {tt 1.8 ss_cold 1.62 ss_hot 1.62 ff_cold 1.98}
 set work [file join [file dirname $output] plots.work]

@@ -11,13 +11,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv folder vdd
 
-set channel [open [file join $here .. ip vfc.spice]]
-set netlist [read $channel]
-close $channel
-if {![regexp -line {^\.param\s+vin_min\s*=\s*([0-9.eE+-]+)} $netlist -> vin_min]} {
-    puts stderr "ip/vfc.spice sets no vin_min"
-    exit 1
-}
+set vin_min [figures::vin_min]
 
 puts [format "%-10s %-10s %-14s %-14s" "share" "vin (V)" "fast (MHz)" "slow (MHz)"]
 foreach share $figures::function_shares {

@@ -74,6 +74,14 @@ test column-missing {a column that is not there fails} -body {
     measure::column [dict create time {0 1}] v(fout)
 } -returnCodes error -match glob -result {waveform has no column v(fout)*}
 
+test vin-min-read {vin_min is read from a top level netlist} -body {
+    figures::vin_min [file join $cases top_vin_min.spice]
+} -result 0.25
+
+test vin-min-missing {a netlist without vin_min fails} -body {
+    figures::vin_min [file join $cases top_no_vin_min.spice]
+} -returnCodes error -match glob -result {*sets no vin_min}
+
 # edges, frequency, duty
 
 test crossings-rise-fall {rising and falling crossings are told apart} -body {
