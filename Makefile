@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/vfc_counter.sv rtl/vfc_counter_cosim.sv
 
-.PHONY: all setup rtl sim check swing test plots clean
+.PHONY: all setup rtl sim check swing blocks test plots clean
 
 all: rtl
 
@@ -27,6 +27,10 @@ check: setup
 # the swing and switching delay of the multivibrator, a design bench with no row
 swing: setup
 	signoff sim signoff/vfc.toml swing --corner tt,ss_cold
+
+# design benches of the shifter and pair and of the output stage, at every corner
+blocks: setup
+	signoff sim signoff/vfc.toml bias output --corner tt,ss_cold,ss_hot,ff_cold
 
 test: rtl check swing
 	status=0; \

@@ -71,7 +71,7 @@ Two commands do all the set-up on a fresh machine and run the design:
 | `make sim` | builds the counter for co-simulation, runs the converter at typical and prints its transfer table (input against fout on both ranges) |
 | `make test` | what CI runs: builds everything from source, runs the project's own tests, runs the swing bench at tt and ss_cold, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
 
-`make plots` redraws doc/transfer.png from the last whole signoff run, and installs gnuplot where it is missing.
+`make blocks` runs the design benches of the shifter and pair (bench bias) and of the output stage (bench output) at every corner, and `make plots` redraws doc/transfer.png from the last whole signoff run, and installs gnuplot where it is missing.
 
 The project needs `signoff`, the sign-off command of this machine, on PATH, and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending. The set-up script installs tclsh, Icarus Verilog and ngspice from Debian where they are missing.
 
