@@ -4,13 +4,13 @@ semitone-vfc start-up from enable at the lowest input on the fast range
 .control
 set wr_singlescale
 set wr_vecnames
-save v(fout) v(en)
+save v(fout) v(en) i(vdd)
 
 * en rises once the bias has settled from the operating point
 alterparam share = 0
 alterparam enable_at = 20n
 reset
 tran 50p 600n
-wrdata startup.data v(fout) v(en)
+wrdata startup.data v(fout) v(en) i(vdd)
 .endc
 .end

@@ -1,7 +1,7 @@
 semitone-vfc datasheet
 ======================
 
-semitone-vfc converts an input voltage of 0.5 V span into a CMOS pulse rate of 50% duty, on a fast range and a slow range about ten times lower, for a gated counter to read. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C on SKY130. Every figure here comes from one ``signoff run signoff/vfc.toml`` on the schematic, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_cold (ff, 1.98 V, -40 C). No layout has been extracted yet.
+semitone-vfc converts an input voltage of 0.5 V span into a CMOS pulse rate of 50% duty, on a fast range and a slow range about ten times lower, for a gated counter to read. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C on SKY130. Every figure here comes from one ``signoff run signoff/vfc.toml`` on the schematic (the supply current with en low from ``signoff sim`` of its startup bench on the same netlists), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_cold (ff, 1.98 V, -40 C). No layout has been extracted yet.
 
 Operation
 ---------
@@ -107,6 +107,13 @@ Characteristics
      - 0.320
      - 1.061
      - mW
+   * - supply current with en low
+     - vin_min
+     - 120
+     - 83
+     - 76
+     - 174
+     - uA
    * - temperature coefficient
      - mid-scale, fast range, -40 to 125 C
      - 4142
@@ -117,7 +124,7 @@ Characteristics
 
 Under mismatch (20 fixed-seed samples at tt) the gain ratio lies between 9.60 and 9.78. With vfc_counter in the loop and a gate of 2 us at half scale, the count lies within 0.11 to 0.59 counts of the frequency measured at the same corner times the gate.
 
-The fast range bends down towards full scale at ss_cold, where the multivibrator's sinks run out of headroom, so the fast-range linearity and the gain ratio miss their limits of 2% and 8 there. doc/failures/ss-cold-headroom.rst gives the cause and the attempts. The standby current with en low has not been measured yet.
+The fast range bends down towards full scale at ss_cold, where the multivibrator's sinks run out of headroom, so the fast-range linearity and the gain ratio miss their limits of 2% and 8 there. doc/failures/ss-cold-headroom.rst gives the cause and the attempts.
 
 Transfer curves
 ---------------

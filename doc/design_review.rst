@@ -16,7 +16,7 @@ The plan of semitone-vfc was reviewed before design work began, and a second rea
      - Start-up at the lowest input. With the bias switched by en, about 1 uA of pair current had to slew both mirror gates before the first period, 0.2 to 0.5 us against the 200 ns limit.
      - fatal
      - en never reaches the shifter, the pair or the mirrors. While en is low, vfc_multivibrator holds drain_b at vdd and shorts the timing capacitor, and the divider is held reset, so the first ramp starts from zero with the bias settled.
-     - startup row (bench startup). The standby current with en low is not measured yet.
+     - startup row (bench startup), which also prints the supply current with en low (120 uA at vin_min at tt).
    * - 2
      - Linearity over 10 to 90% of the span. The swing follows the square root of Is only in strong inversion, and at the planned densities the loads sit in moderate inversion at the bottom of the span, where f goes as the square of the overdrive.
      - fatal

@@ -128,6 +128,11 @@ proc figures::startup {folder vdd} {
         error "en rises [llength $enable] times, not once"
     }
     say start_ns [expr {1e9 * [measure::startup $times $values $vdd [lindex $enable 0]]}]
+
+    # supply current with en low, over the 10 ns before en starts to rise
+    set low_until [lindex [measure::crossings $times [measure::column $waveform v(en)] [expr {0.01 * $vdd}] rise] 0]
+    set current [measure::column $waveform i(vdd)]
+    say standby_ua [expr {-1e6 * [measure::mean $times $current [expr {$low_until - 10e-9}] $low_until]}]
 }
 
 proc figures::cosim {folder vdd} {

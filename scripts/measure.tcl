@@ -162,6 +162,32 @@ proc measure::power {times values current vdd {count 4}} {
     return [expr {-$vdd * $charge / ($last - $first)}]
 }
 
+# Mean of a current between two times, by the trapezoid rule.
+proc measure::mean {times values from to} {
+    if {$to <= $from} {
+        error "the window from $from to $to is empty"
+    }
+    if {[lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "the waveform does not cover $from to $to"
+    }
+    set sum 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set start [expr {max($previous_time, $from)}]
+            set stop [expr {min($time, $to)}]
+            set share_start [expr {($start - $previous_time) / double($time - $previous_time)}]
+            set share_stop [expr {($stop - $previous_time) / double($time - $previous_time)}]
+            set value_start [expr {$previous_value + $share_start * ($value - $previous_value)}]
+            set value_stop [expr {$previous_value + $share_stop * ($value - $previous_value)}]
+            set sum [expr {$sum + 0.5 * ($value_start + $value_stop) * ($stop - $start)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
 # Time from the enable edge to the first rising edge that starts a period
 # within tolerance of the settled period, which is the mean of the last count.
 proc measure::startup {times values vdd enable_time {tolerance 0.1} {count 4}} {

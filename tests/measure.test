@@ -155,6 +155,18 @@ proc startup_wave {} {
     return [list $times $values]
 }
 
+test mean-known {the mean of a ramp from 0 to 2 over its second half is 1.5} -body {
+    format %.4f [measure::mean {0 1 2} {0 1 2} 1 2]
+} -result 1.5000
+
+test mean-inside {a window inside one step interpolates both ends} -body {
+    format %.4f [measure::mean {0 4} {0 4} 1 3]
+} -result 2.0000
+
+test mean-outside {a window past the waveform fails} -body {
+    measure::mean {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {the waveform does not cover*}
+
 test startup-known {start is the first edge of a settled period} -body {
     lassign [startup_wave] times values
     format %.3f [expr {1e9 * [measure::startup $times $values 1.8 5e-9]}]
