@@ -1,7 +1,7 @@
 semitone-vfc datasheet
 ======================
 
-semitone-vfc converts an input voltage of 0.5 V span into a CMOS pulse rate of 50% duty, on a fast range and a slow range about ten times lower, for a gated counter to read. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C on SKY130. Every figure here comes from one ``signoff run signoff/vfc.toml`` on the schematic (the supply current with en low from ``signoff sim`` of its startup bench on the same netlists), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_cold (ff, 1.98 V, -40 C). No layout has been extracted yet.
+semitone-vfc converts an input voltage of 0.5 V span into a CMOS pulse rate of 50% duty, on a fast range and a slow range about ten times lower, for a gated counter to read. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C on SKY130. Every figure here comes from one ``signoff run signoff/vfc.toml`` on the schematic, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_cold (ff, 1.98 V, -40 C). No layout has been extracted yet.
 
 Operation
 ---------
