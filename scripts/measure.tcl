@@ -146,20 +146,7 @@ proc measure::power {times values current vdd {count 4}} {
     if {[llength $edges] < $count + 1} {
         error "[llength $edges] rising edges, fewer than the [expr {$count + 1}] needed"
     }
-    set first [lindex $edges end-$count]
-    set last [lindex $edges end]
-    set charge 0.0
-    set previous_time ""
-    foreach time $times amps $current {
-        if {$previous_time ne "" && $time > $first && $previous_time < $last} {
-            set start [expr {max($previous_time, $first)}]
-            set stop [expr {min($time, $last)}]
-            set charge [expr {$charge + 0.5 * ($amps + $previous_amps) * ($stop - $start)}]
-        }
-        set previous_time $time
-        set previous_amps $amps
-    }
-    return [expr {-$vdd * $charge / ($last - $first)}]
+    return [expr {-$vdd * [mean $times $current [lindex $edges end-$count] [lindex $edges end]]}]
 }
 
 # Mean of a current between two times, by the trapezoid rule.
