@@ -80,6 +80,13 @@ proc measure::crossings {times values level direction} {
     return $result
 }
 
+# Fails when the last edge lies more than two periods before the end of the record.
+proc measure::still_running {times last_edge period} {
+    if {[lindex $times end] - $last_edge > 2 * $period} {
+        error "the output stopped after [format %.4g $last_edge] s"
+    }
+}
+
 # Frequency over the last count whole periods, from rising edges at half of
 # vdd. An output whose last edge lies more than two periods before the end of
 # the record has stopped, and has no frequency.
@@ -90,9 +97,7 @@ proc measure::frequency {times values vdd {count 4}} {
     }
     set last [lrange $edges end-$count end]
     set period [expr {([lindex $last end] - [lindex $last 0]) / double($count)}]
-    if {[lindex $times end] - [lindex $last end] > 2 * $period} {
-        error "the output stopped after [format %.4g [lindex $last end]] s"
-    }
+    still_running $times [lindex $last end] $period
     return [expr {1.0 / $period}]
 }
 
@@ -184,9 +189,7 @@ proc measure::startup {times values vdd enable_time {tolerance 0.1} {count 4}} {
         error "[llength $edges] rising edges after enable, fewer than the [expr {$count + 2}] needed"
     }
     set settled [expr {([lindex $edges end] - [lindex $edges end-$count]) / double($count)}]
-    if {[lindex $times end] - [lindex $edges end] > 2 * $settled} {
-        error "the output stopped after [format %.4g [lindex $edges end]] s"
-    }
+    still_running $times [lindex $edges end] $settled
     foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
         if {abs(($next - $edge) - $settled) <= $tolerance * $settled} {
             return [expr {$edge - $enable_time}]
