@@ -17,12 +17,57 @@ xdriver_b drain_b drain_a sink_b sink_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 
 * timing capacitors
 * c_fast of 0.25 pF sets the full-scale core near 320 MHz at tt and 164 MHz at ss_hot; smaller
 * couples the sources too weakly and the core stops at vin_min at ff_cold
-xfast sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* four equal units, half of them each way round so that sink_a and sink_b see the same plates
+xfast1 sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xfast2 sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xfast3 sink_b sink_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xfast4 sink_b sink_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
 * switches near 70 ohm by hand estimate, so the drop at full scale stays under a tenth of the swing
 xswitch_a sink_a slow slow_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xswitch_b sink_b slow slow_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * c_slow sized from the simulated gain ratios of ss_cold and ss_hot, not from the capacitor ratio
-xslow slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=35.6 l=35.6
+* 41 units of c_fast's size, 21 and 20 each way round
+xslow1 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow2 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow3 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow4 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow5 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow6 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow7 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow8 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow9 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow10 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow11 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow12 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow13 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow14 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow15 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow16 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow17 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow18 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow19 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow20 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow21 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow22 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow23 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow24 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow25 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow26 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow27 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow28 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow29 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow30 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow31 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow32 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow33 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow34 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow35 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow36 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow37 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow38 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow39 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow40 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xslow41 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
 
 * enable clamp
 * while en is low, drain_b is held at vdd so that driver a conducts, and the capacitor is shorted,
@@ -30,15 +75,4 @@ xslow slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=35.6 l=35.6
 xclamp drain_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshort sink_a en sink_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire load estimate
-csink_a sink_a vss 5f
-csink_b sink_b vss 5f
-cdrain_a drain_a vss 3f
-cdrain_b drain_b vss 3f
-cslow_a slow_a vss 10f
-cslow_b slow_b vss 10f
-
-* p-well to deep n-well estimate
-cwell_a sink_a vss 10f
-cwell_b sink_b vss 10f
 .ends

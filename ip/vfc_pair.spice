@@ -7,16 +7,15 @@ xa1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08
 xb1 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xb2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xa2 pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* wire load estimate
-cpdrain pdrain vss 5f
+* dummies at the ends of the row, shorted to vss
+xdummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xdummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
 * pmos mirror
 * lvt at l=1 because the pfet_01v8 threshold rises with length, and w=60
 * keeps the pair drain 0.19 v above its top overdrive at ss_cold
 xpdiode pdrain pdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xpout ndrain pdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-* wire load estimate
-cndrain ndrain vss 5f
 
 * nmos mirror
 * w/l=30 gives 0.09 v of vdsat at full scale, ss_cold. wider buys little
