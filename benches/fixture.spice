@@ -1,5 +1,7 @@
 * converter in its application: input through 1 kohm, 1 ns edges, 100 fF load
 .include $ROOT/ip/vfc.spice
+.include $ROOT/ip/vfc_shifter.spice
+.include $ROOT/ip/vfc_output.spice
 
 .param share=0 range_slow=0 enable_at=5n
 
