@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/vfc_counter.sv rtl/vfc_counter_cosim.sv
 
-.PHONY: all setup rtl sim check swing blocks test plots clean
+.PHONY: all setup rtl layout layout-plot sim check swing blocks test plots clean
 
 all: rtl
 
@@ -14,6 +14,15 @@ build/rtl/vfc_counter_cosim.vvp: $(RTL) | setup
 	iverilog -g2012 -o $@ $(RTL)
 
 rtl: build/rtl/vfc_counter_cosim.vvp
+
+# the drawn core, always redrawn from its script
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/vfc_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/vfc_core.tcl < /dev/null > magic.log 2>&1
+	! grep -E "^Error|must be at least" build/layout/magic.log
+	test -s build/layout/vfc_core.gds
 
 # transfer table of the converter at typical
 sim: rtl
@@ -32,7 +41,7 @@ swing: setup
 blocks: setup
 	signoff sim signoff/vfc.toml bias output --corner tt,ss_cold,ss_hot,ff_cold
 
-test: rtl check swing
+test: rtl layout check swing
 	status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

@@ -1,0 +1,541 @@
+# device sizes, as in the schematic: w is the total width over nf fingers
+set pair_unit {w 0.75 l 4}
+set pair_row {dummy a b b a dummy}
+set pmirror {w 60 l 1 nf 4}
+set pmirror_row {diode out out diode}
+set nmirror {w 30 l 1 nf 6}
+set nmirror_row {a b diode b diode a diode a b}
+set driver {w 40 l 0.15 nf 8}
+set load {w 13 l 0.15 nf 8}
+set switch {w 10 l 0.15 nf 2}
+set clamp {w 2 l 0.15 nf 1}
+set short {w 4 l 0.15 nf 1}
+
+# timing capacitors, in equal square units laid out in columns
+set mim_unit 5.41
+set fast_units 4
+set fast_rows 2
+set slow_units 41
+set slow_rows 7
+
+# width of each unit's top plate contact; Magic's extraction counts m4 over the MiM as m4 to m3
+# on top of the MiM itself, so a narrow contact keeps that false coupling small
+set mim_contact 0.5
+
+# room on the axis between the drivers' deep n-wells for the regeneration aid
+set aid_width 12
+
+# space between the outer edges of two rows
+set gap 2
+
+# geometry, in um
+proc on_grid {value} {
+    expr {round($value * 200) / 200.0}
+}
+
+proc um {value} {
+    format %.3fum [on_grid $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y {width 0.3}} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc square {x y size} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    set half [expr {$size / 2.0}]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+}
+
+# a via1 whose metals reach sideways (h), for a bus across strips, or up and down (v)
+proc via1 {x y {reach h}} {
+    lassign [expr {$reach eq "h" ? {0.18 0.13} : {0.13 0.18}}] dx dy
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    square $x $y 0.26
+    paint via1
+}
+
+proc via2 {x y {reach h}} {
+    lassign [expr {$reach eq "h" ? {0.185 0.14} : {0.14 0.185}}] dx dy
+    rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    square $x $y 0.33
+    paint m3
+    square $x $y 0.28
+    paint via2
+}
+
+proc via3 {x y} {
+    square $x $y 0.32
+    sky130::via3_draw
+}
+
+proc mcon {x y} {
+    square $x $y 0.17
+    sky130::mcon_draw
+}
+
+proc pin {net layer x y} {
+    square $x $y 0.1
+    label $net c $layer
+}
+
+# a cell from one of the kit's generators, made once for each size
+proc generated {model params} {
+    set cell [string map {. p - m} [join [list $model {*}$params] _]]
+    if {[cellname list exists $cell] eq 0} {
+        load $cell -silent
+        box values 0 0 0 0
+        sky130::${model}_draw [dict merge [sky130::${model}_defaults] $params]
+        load vfc_core -silent
+    }
+    return $cell
+}
+
+proc place {cell x y {flip 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    if {$flip} {
+        getcell $cell h child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
+}
+
+# a transistor and where its generator puts the strips, gate contacts and guard ring
+proc mos {name model size} {
+    global geometry
+    set nf [dict get $size nf]
+    set l [dict get $size l]
+    set w [expr {[dict get $size w] / double($nf)}]
+    set half [expr {ceil(((($nf == 1) ? $l : max($l, 0.185)) / 2.0 + 0.29) * 200 - 1e-6) / 200.0}]
+    set pitch [expr {2 * $half - 0.29}]
+    set pfet [string match *pfet* $model]
+    set poly [expr {$pfet ? 0.32 : 0.275}]
+    dict set geometry $name [dict create cell [generated $model [list w $w l $l nf $nf]] nf $nf w $w pitch $pitch \
+        pad [expr {$w / 2.0 + $poly}] padw [expr {max(0.29, $l - 0.04)}] alternate [expr {$nf > 1 && $l < 0.26}] \
+        ringx [expr {(($nf - 1) * $pitch + 2 * $half + 0.85) / 2.0}] ringy [expr {($w + 2 * $poly + 1.02) / 2.0}] \
+        well [expr {$pfet ? 0.265 : 0.21}] lane [expr {$w < 1 ? $w / 2.0 - 0.13 : $w / 4.0}]]
+}
+
+proc put {name x y {flip 0}} {
+    global geometry
+    dict set geometry $name x $x
+    dict set geometry $name y $y
+    dict set geometry $name side [expr {$flip ? -1 : 1}]
+    place [geo $name cell] $x $y $flip
+}
+
+proc geo {name key} {
+    global geometry
+    dict get $geometry $name $key
+}
+
+proc strip {name k} {
+    expr {[geo $name x] + [geo $name side] * ($k - [geo $name nf] / 2.0) * [geo $name pitch]}
+}
+
+proc finger {name i} {
+    expr {[geo $name x] + [geo $name side] * ($i - ([geo $name nf] - 1) / 2.0) * [geo $name pitch]}
+}
+
+proc edge {name side} {
+    switch $side {
+        left {expr {[geo $name x] - [geo $name ringx]}}
+        right {expr {[geo $name x] + [geo $name ringx]}}
+        bottom {expr {[geo $name y] - [geo $name ringy]}}
+        top {expr {[geo $name y] + [geo $name ringy]}}
+    }
+}
+
+# half the height over the guard ring, its implant and its well
+proc reach {name} {
+    expr {[geo $name ringy] + [geo $name well]}
+}
+
+proc pady {name side} {
+    expr {[geo $name y] + ($side eq "top" ? 1 : -1) * [geo $name pad]}
+}
+
+proc range {from to} {
+    set found {}
+    for {set i $from} {$i <= $to} {incr i} {
+        lappend found $i
+    }
+    return $found
+}
+
+# an m1 bar over the gate contacts on one side, out to the x values given; a lone contact
+# of a short gate is below the least m1 area, so the bar is at least 0.4 long
+proc gates {name side fingers args} {
+    set xs $args
+    set half [expr {[geo $name padw] / 2.0}]
+    foreach i $fingers {
+        if {![geo $name alternate] || ($i % 2 == 1) == ($side eq "top")} {
+            lappend xs [expr {[finger $name $i] - $half}] [expr {[finger $name $i] + $half}]
+        }
+    }
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set more [expr {max(0, 0.4 - ($high - $low)) / 2.0}]
+    hwire m1 [expr {$low - $more}] [expr {$high + $more}] [pady $name $side] 0.23
+}
+
+# both gate bars of a short-channel device, joined by m1 at x
+proc gate_join {name x} {
+    set all [range 0 [expr {[geo $name nf] - 1}]]
+    gates $name top $all $x
+    gates $name bottom $all $x
+    vwire m1 $x [pady $name bottom] [pady $name top] 0.3
+}
+
+# an m2 bus across the device at dy from its centre, with a via1 on each strip listed
+proc bus {name dy strips args} {
+    set y [expr {[geo $name y] + $dy}]
+    set xs $args
+    foreach k $strips {
+        via1 [strip $name $k] $y [expr {[geo $name w] < 1 ? "h" : "v"}]
+        lappend xs [strip $name $k]
+    }
+    hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.26
+    return $y
+}
+
+# a tie from a guard ring's li to m2, at a point on one of its sides
+proc tie {name side at} {
+    if {$side in {left right}} {
+        set x [edge $name $side]
+        set y $at
+    } else {
+        set x $at
+        set y [edge $name $side]
+    }
+    mcon $x $y
+    via1 $x $y [expr {$side in {left right} ? "h" : "v"}]
+}
+
+# the drain strips of the units of a mirror row, each unit two fingers about its drain
+proc drains {row letter} {
+    set found {}
+    foreach u [lsearch -all $row $letter] {
+        lappend found [expr {2 * $u + 1}]
+    }
+    return $found
+}
+
+proc evens {nf} {
+    set found {}
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        lappend found $k
+    }
+    return $found
+}
+
+proc odds {nf} {
+    set found {}
+    for {set k 1} {$k < $nf} {incr k 2} {
+        lappend found $k
+    }
+    return $found
+}
+
+proc mirror_size {size row letters} {
+    foreach letter $letters {
+        if {2 * [llength [lsearch -all $row $letter]] != [dict get $size nf]} {
+            error "the row $row gives $letter [llength [lsearch -all $row $letter]] units of two fingers, not nf/2"
+        }
+    }
+    set scale [llength $letters]
+    dict create w [expr {[dict get $size w] * $scale}] l [dict get $size l] nf [expr {[dict get $size nf] * $scale}]
+}
+
+# a capacitor array centred on the axis: even columns have the first net on the top plate and odd
+# columns the second, the first net's strap below and the second's above
+proc capacitor {units rows bottom left right} {
+    global mim_unit mim_contact
+    set cover [format %.3g [expr {100.0 * $mim_contact / ($mim_unit - 0.4)}]]
+    set cell [generated sky130_fd_pr__cap_mim_m3_1 [list w $mim_unit l $mim_unit ccov $cover]]
+    # the generator centres the bottom plate and its contact column, so the plate sits 0.73 left of the cell
+    set height [expr {$mim_unit + 0.4}]
+    set pitch [expr {$mim_unit + 1.86 + 1.2}]
+    set rise [expr {$height + 1.2}]
+    set columns [expr {int(ceil($units / double($rows)))}]
+    set low [expr {$bottom - 1.0}]
+    set high [expr {$bottom + ($rows - 1) * $rise + $height + 1.0}]
+    set firsts [list $left]
+    set seconds [list $right]
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [expr {($c - ($columns - 1) / 2.0) * $pitch}]
+        set count [expr {min($rows, $units - $c * $rows)}]
+        for {set j 0} {$j < $count} {incr j} {
+            place $cell $x [expr {$bottom + $height / 2.0 + $j * $rise}]
+        }
+        set plate [expr {$x - 0.73}]
+        set contact [expr {$x + $mim_unit / 2.0 + 0.67}]
+        set first_unit [expr {$bottom + $height / 2.0}]
+        set last_unit [expr {$first_unit + ($count - 1) * $rise}]
+        if {$c % 2 == 0} {
+            vwire m4 $plate $low $last_unit $mim_contact
+            vwire m4 $contact $first_unit $high 0.48
+            lappend firsts $plate
+            lappend seconds $contact
+        } else {
+            vwire m4 $contact $low $last_unit 0.48
+            vwire m4 $plate $first_unit $high $mim_contact
+            lappend firsts $contact
+            lappend seconds $plate
+        }
+    }
+    hwire m4 [tcl::mathfunc::min {*}$firsts] [tcl::mathfunc::max {*}$firsts] $low 0.8
+    hwire m4 [tcl::mathfunc::min {*}$seconds] [tcl::mathfunc::max {*}$seconds] $high 0.8
+    via3 $left $low
+    via3 $right $high
+    return [list $low $high [expr {($columns - 1) / 2.0 * $pitch + $mim_unit / 2.0 + 0.93}]]
+}
+
+drc off
+load vfc_core -silent
+
+if {[dict get $pair_unit w] < 0.66} {
+    error "two buses need pair strips of at least 0.66 um"
+}
+mos pair sky130_fd_pr__nfet_01v8 [dict create w [expr {[dict get $pair_unit w] * [llength $pair_row]}] \
+    l [dict get $pair_unit l] nf [llength $pair_row]]
+mos pmirror sky130_fd_pr__pfet_01v8_lvt [mirror_size $pmirror $pmirror_row {diode out}]
+mos nmirror sky130_fd_pr__nfet_01v8 [mirror_size $nmirror $nmirror_row {a b diode}]
+mos driver_a sky130_fd_pr__nfet_01v8_lvt $driver
+mos driver_b sky130_fd_pr__nfet_01v8_lvt $driver
+mos load_a sky130_fd_pr__pfet_01v8 $load
+mos load_b sky130_fd_pr__pfet_01v8 $load
+mos switch_a sky130_fd_pr__nfet_01v8 $switch
+mos switch_b sky130_fd_pr__nfet_01v8 $switch
+mos clamp sky130_fd_pr__pfet_01v8 $clamp
+mos short sky130_fd_pr__pfet_01v8 $short
+
+# columns: drivers, loads and switches at +-xd, then the risers, the supply trunks and the guard ring
+set isolation [expr {[geo driver_a ringx] + 0.585}]
+set xd [expr {$aid_width / 2.0 + $isolation + 1.43}]
+set x_gate [expr {$xd - [geo driver_a ringx] - 0.6}]
+set x_drain [expr {$xd + [geo driver_a ringx] + 1.1}]
+set x_sink [expr {$xd + $isolation + 2.43}]
+set slow_columns [expr {int(ceil($slow_units / double($slow_rows)))}]
+set x_slow [expr {max($x_sink + 1.5, ($slow_columns / 2.0) * ($mim_unit + 3.06) + 0.4)}]
+set x_vdd [expr {$x_slow + 1.5}]
+set x_ring [expr {$x_vdd + 1.5}]
+set x_pdrain [expr {-[geo pmirror pitch] / 2.0}]
+set x_ndrain [expr {[geo pmirror pitch] / 2.0}]
+set x_en -1.5
+
+# rows, from the bottom
+set y_pair 0
+set y_pmirror [expr {$y_pair + [reach pair] + $gap + [reach pmirror]}]
+set y_nmirror [expr {$y_pmirror + [reach pmirror] + $gap + [reach nmirror]}]
+set dnwell [expr {[geo driver_a ringy] + 0.585 + 1.03}]
+set y_driver [expr {$y_nmirror + [reach nmirror] + $gap + $dnwell + 0.4}]
+set y_load [expr {$y_driver + $dnwell + 0.4 + [reach load_a]}]
+set load_reach [expr {max([reach load_a], [reach clamp])}]
+set switch_reach [expr {max([reach switch_a], [reach short])}]
+set y_switch [expr {$y_load + $load_reach + $gap + $switch_reach}]
+set y_fast [expr {$y_switch + $switch_reach + $gap + 1.5}]
+
+# square-law pair: an abba row with a dummy at each end, strips next to a dummy on vss
+put pair 0 $y_pair
+set nf [geo pair nf]
+set lane [geo pair lane]
+set drain 0
+foreach k [range 0 $nf] {
+    set left [expr {$k == 0 ? "dummy" : [lindex $pair_row [expr {$k - 1}]]}]
+    set right [expr {$k == $nf ? "dummy" : [lindex $pair_row $k]}]
+    if {"dummy" ni [list $left $right] && $drain} {
+        lappend pair_drains $k
+        set drain 0
+    } else {
+        lappend pair_sources $k
+        set drain 1
+    }
+}
+set y_vss [bus pair -$lane $pair_sources -$x_ring $x_ring]
+set vss_ties [list $y_vss]
+set y_pdrain [bus pair $lane $pair_drains $x_pdrain]
+tie pair left $y_vss
+tie pair right $y_vss
+gates pair top [lsearch -all -not $pair_row dummy]
+set first [lsearch -not $pair_row dummy]
+via1 [finger pair $first] [pady pair top]
+hwire m2 [expr {-$x_ring + 0.5}] [finger pair $first] [pady pair top] 0.26
+pin vg m2 [expr {-$x_ring + 0.8}] [pady pair top]
+pin vss m2 [expr {-$x_ring + 0.8}] $y_vss
+foreach i [lsearch -all $pair_row dummy] {
+    via1 [finger pair $i] [pady pair bottom]
+    vwire m2 [finger pair $i] [pady pair bottom] $y_vss 0.26
+}
+
+# pmos mirror: the diode's and the output's units interleaved, the sources on vdd
+put pmirror 0 $y_pmirror
+set nf [geo pmirror nf]
+set lane [expr {0.3 * [geo pmirror w]}]
+set y_vdd [bus pmirror -$lane [evens $nf] -$x_vdd $x_vdd]
+set y_vdd_low $y_vdd
+set y_out [bus pmirror 0 [drains $pmirror_row out] $x_ndrain]
+set y_diode [bus pmirror $lane [drains $pmirror_row diode] $x_pdrain]
+foreach side {left right} x [list -$x_vdd $x_vdd] {
+    tie pmirror $side $y_vdd
+    via2 $x $y_vdd
+}
+gates pmirror top [range 0 [expr {$nf - 1}]]
+set x [strip pmirror [lindex [drains $pmirror_row diode] 0]]
+via1 $x [pady pmirror top]
+vwire m2 $x $y_diode [pady pmirror top] 0.26
+via2 $x_pdrain $y_pdrain
+via2 $x_pdrain $y_diode
+vwire m3 $x_pdrain $y_pdrain $y_diode
+
+# nmos mirror: the diode's units between the sinks'
+put nmirror 0 $y_nmirror
+set nf [geo nmirror nf]
+set lane [expr {0.12 * [geo nmirror w]}]
+set y_vss [bus nmirror [expr {-3 * $lane}] [evens $nf] -$x_ring $x_ring]
+lappend vss_ties $y_vss
+set y_sink(a) [bus nmirror -$lane [drains $nmirror_row a] -$x_sink]
+set y_sink(b) [bus nmirror $lane [drains $nmirror_row b] $x_sink]
+set y_diode [bus nmirror [expr {3 * $lane}] [drains $nmirror_row diode] $x_ndrain]
+tie nmirror left $y_vss
+tie nmirror right $y_vss
+gates nmirror top [range 0 [expr {$nf - 1}]]
+set x [strip nmirror [lindex [drains $nmirror_row diode] 0]]
+via1 $x [pady nmirror top]
+vwire m2 $x $y_diode [pady nmirror top] 0.26
+via2 $x_ndrain $y_out
+via2 $x_ndrain $y_diode
+vwire m3 $x_ndrain $y_out $y_diode
+via2 -$x_sink $y_sink(a)
+via2 $x_sink $y_sink(b)
+
+# drivers, each in its own p-well in deep n-well with the body on its source; driver b's drain
+# bus sits lower, so that the two cross-coupling wires pass each other between the wells
+put driver_a -$xd $y_driver
+put driver_b $xd $y_driver 1
+foreach side {a b} sign {-1 1} {
+    set name driver_$side
+    set lane [geo $name lane]
+    set outer [expr {$sign < 0 ? "left" : "right"}]
+    set inner [expr {$sign < 0 ? "right" : "left"}]
+    set nf [geo $name nf]
+    set y [bus $name -$lane [evens $nf] [expr {$sign * $x_sink}] [edge $name $inner]]
+    tie $name $outer $y
+    tie $name $inner $y
+    via2 [expr {$sign * $x_sink}] $y
+    set dy [expr {$side eq "a" ? $lane : $lane - 0.7}]
+    set y_drain($side) [bus $name $dy [odds $nf] [expr {$sign * $x_drain}] [expr {-$sign * $x_gate}]]
+    via2 [expr {$sign * $x_drain}] $y_drain($side)
+    gate_join $name [expr {$sign * $x_gate}]
+    via1 [expr {-$sign * $x_gate}] $y_drain($side)
+    box values [um [expr {[geo $name x] - $isolation - 1.03}]] [um [expr {$y_driver - $dnwell}]] \
+        [um [expr {[geo $name x] + $isolation + 1.03}]] [um [expr {$y_driver + $dnwell}]]
+    sky130::deep_nwell_draw
+    set x [expr {$sign * ($xd + $isolation + 1.06)}]
+    set y [expr {$y_driver - 0.3}]
+    mcon $x $y
+    via1 $x $y
+    hwire m2 $x [expr {$sign * $x_vdd}] $y 0.26
+    via2 [expr {$sign * $x_vdd}] $y
+}
+
+# loads mirrored over the drivers, the enable clamp between them
+put load_a -$xd $y_load
+put load_b $xd $y_load 1
+put clamp 0 $y_load
+foreach side {a b} sign {-1 1} {
+    set name load_$side
+    set lane [geo $name lane]
+    set outer [expr {$sign < 0 ? "left" : "right"}]
+    set nf [geo $name nf]
+    set x_diode [expr {$sign * ($xd - [geo $name ringx] - 0.6)}]
+    set y [bus $name -$lane [evens $nf] [expr {$sign * $x_vdd}] {*}[expr {$side eq "a" ? [strip clamp 0] : ""}]]
+    set y_vdd_load($side) $y
+    tie $name $outer $y
+    via2 [expr {$sign * $x_vdd}] $y
+    set y [bus $name $lane [odds $nf] [expr {$sign * $x_drain}] $x_diode {*}[expr {$side eq "b" ? [strip clamp 1] : ""}]]
+    gate_join $name $x_diode
+    via1 $x_diode $y
+    via2 [expr {$sign * $x_drain}] $y
+    vwire m3 [expr {$sign * $x_drain}] $y_drain($side) $y
+    pin drain_$side m3 [expr {$sign * $x_drain}] [expr {($y_drain($side) + $y) / 2.0}]
+}
+via1 [strip clamp 0] $y_vdd_load(a) v
+via1 [strip clamp 1] [expr {$y_load + [geo load_b lane]}] v
+tie clamp left $y_vdd_load(a)
+gates clamp top {0} $x_en
+gates clamp bottom {0}
+via1 $x_en [pady clamp top]
+via2 $x_en [pady clamp top]
+vwire m3 -$x_vdd $y_vdd_low $y_vdd_load(a)
+vwire m3 $x_vdd $y_vdd_low $y_vdd_load(b)
+pin vdd m3 -$x_vdd $y_pmirror
+
+# range switches to c_slow, the capacitor short between them
+put switch_a -$xd $y_switch
+put switch_b $xd $y_switch 1
+put short 0 $y_switch
+foreach side {a b} sign {-1 1} {
+    set name switch_$side
+    set lane [geo $name lane]
+    set outer [expr {$sign < 0 ? "left" : "right"}]
+    set nf [geo $name nf]
+    set y [bus $name $lane [odds $nf] [expr {$sign * $x_sink}] [strip short [expr {$side eq "a" ? 0 : 1}]]]
+    via1 [strip short [expr {$side eq "a" ? 0 : 1}]] $y v
+    via2 [expr {$sign * $x_sink}] $y
+    set y_slow($side) [bus $name -$lane [evens $nf] [expr {$sign * $x_slow}]]
+    via2 [expr {$sign * $x_slow}] $y_slow($side)
+    set x_join($side) [expr {$sign * ($xd - [geo $name ringx] - 0.6)}]
+    gate_join $name $x_join($side)
+    via1 $x_join($side) [expr {$y_switch - $lane}]
+    tie $name $outer $y_switch
+    hwire m2 [edge $name $outer] [expr {$sign * $x_ring}] $y_switch 0.26
+}
+lappend vss_ties $y_switch
+hwire m2 $x_join(a) $x_join(b) [expr {$y_switch - [geo switch_a lane]}] 0.26
+pin slow m2 0 [expr {$y_switch - [geo switch_a lane]}]
+tie short bottom 0
+tie clamp top 0
+vwire m2 0 [edge clamp top] [edge short bottom] 0.26
+gates short top {0} $x_en
+gates short bottom {0}
+via1 $x_en [pady short top]
+via2 $x_en [pady short top]
+vwire m3 $x_en [pady clamp top] [pady short top]
+pin en m3 $x_en [expr {([pady clamp top] + [pady short top]) / 2.0}]
+
+# c_fast from sink_a to sink_b, and c_slow above it from slow_a to slow_b
+lassign [capacitor $fast_units $fast_rows $y_fast -$x_sink $x_sink] low high
+vwire m3 -$x_sink $y_sink(a) $low
+vwire m3 $x_sink $y_sink(b) $high
+lassign [capacitor $slow_units $slow_rows [expr {$high + 3.0}] -$x_slow $x_slow] low high
+vwire m3 -$x_slow $y_slow(a) $low
+vwire m3 $x_slow $y_slow(b) $high
+
+# substrate guard ring on vss
+set y_bottom [expr {$y_pair - [reach pair] - 1.2}]
+set y_top [expr {$high + 1.5}]
+box values [um -$x_ring] [um $y_bottom] [um $x_ring] [um $y_top]
+sky130::subconn_guard_draw
+foreach y $vss_ties {
+    foreach x [list -$x_ring $x_ring] {
+        mcon $x $y
+        via1 $x $y
+    }
+}
+
+select top cell
+gds write vfc_core
+quit -noprompt
