@@ -1,4 +1,4 @@
-# device sizes, as in the schematic: w is the total width over nf fingers
+# device sizes as in the schematic, w over all nf fingers
 set pair_unit {w 0.75 l 4}
 set pair_row {dummy a b b a dummy}
 set pmirror {w 60 l 1 nf 4}
@@ -11,24 +11,25 @@ set switch {w 10 l 0.15 nf 2}
 set clamp {w 2 l 0.15 nf 1}
 set short {w 4 l 0.15 nf 1}
 
-# timing capacitors, in equal square units laid out in columns
+# timing capacitors in equal square units
 set mim_unit 5.41
 set fast_units 4
 set fast_rows 2
 set slow_units 41
 set slow_rows 7
 
-# width of each unit's top plate contact; Magic's extraction counts m4 over the MiM as m4 to m3
-# on top of the MiM itself, so a narrow contact keeps that false coupling small
+# Magic's extraction counts m4 over a MiM as m4 to m3 coupling on top of the MiM itself, so each
+# unit's top plate contact is kept narrow
 set mim_contact 0.5
+set mim_pitch [expr {$mim_unit + 3.06}]
 
 # room on the axis between the drivers' deep n-wells for the regeneration aid
 set aid_width 12
 
-# space between the outer edges of two rows
+# space between rows
 set gap 2
 
-# geometry, in um
+# geometry in um
 proc on_grid {value} {
     expr {round($value * 200) / 200.0}
 }
@@ -57,7 +58,7 @@ proc square {x y size} {
     box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
 }
 
-# a via1 whose metals reach sideways (h), for a bus across strips, or up and down (v)
+# via1 with its metals reaching sideways (h) or up and down (v)
 proc via1 {x y {reach h}} {
     lassign [expr {$reach eq "h" ? {0.18 0.13} : {0.13 0.18}}] dx dy
     foreach layer {m1 m2} {
@@ -167,16 +168,16 @@ proc pady {name side} {
     expr {[geo $name y] + ($side eq "top" ? 1 : -1) * [geo $name pad]}
 }
 
-proc range {from to} {
+proc seq {from to {step 1}} {
     set found {}
-    for {set i $from} {$i <= $to} {incr i} {
+    for {set i $from} {$i <= $to} {incr i $step} {
         lappend found $i
     }
     return $found
 }
 
-# an m1 bar over the gate contacts on one side, out to the x values given; a lone contact
-# of a short gate is below the least m1 area, so the bar is at least 0.4 long
+# an m1 bar over one side's gate contacts, out to the x values given. a lone contact of a short
+# gate is under the least m1 area, so every bar is at least 0.4 long.
 proc gates {name side fingers args} {
     set xs $args
     set half [expr {[geo $name padw] / 2.0}]
@@ -193,7 +194,7 @@ proc gates {name side fingers args} {
 
 # both gate bars of a short-channel device, joined by m1 at x
 proc gate_join {name x} {
-    set all [range 0 [expr {[geo $name nf] - 1}]]
+    set all [seq 0 [expr {[geo $name nf] - 1}]]
     gates $name top $all $x
     gates $name bottom $all $x
     vwire m1 $x [pady $name bottom] [pady $name top] 0.3
@@ -233,22 +234,6 @@ proc drains {row letter} {
     return $found
 }
 
-proc evens {nf} {
-    set found {}
-    for {set k 0} {$k <= $nf} {incr k 2} {
-        lappend found $k
-    }
-    return $found
-}
-
-proc odds {nf} {
-    set found {}
-    for {set k 1} {$k < $nf} {incr k 2} {
-        lappend found $k
-    }
-    return $found
-}
-
 proc mirror_size {size row letters} {
     foreach letter $letters {
         if {2 * [llength [lsearch -all $row $letter]] != [dict get $size nf]} {
@@ -259,15 +244,14 @@ proc mirror_size {size row letters} {
     dict create w [expr {[dict get $size w] * $scale}] l [dict get $size l] nf [expr {[dict get $size nf] * $scale}]
 }
 
-# a capacitor array centred on the axis: even columns have the first net on the top plate and odd
-# columns the second, the first net's strap below and the second's above
+# a capacitor array on the axis, its first net on the top plates of the even columns and on the
+# strap below, its second net on the odd columns' top plates and the strap above
 proc capacitor {units rows bottom left right} {
-    global mim_unit mim_contact
+    global mim_unit mim_contact mim_pitch
     set cover [format %.3g [expr {100.0 * $mim_contact / ($mim_unit - 0.4)}]]
     set cell [generated sky130_fd_pr__cap_mim_m3_1 [list w $mim_unit l $mim_unit ccov $cover]]
-    # the generator centres the bottom plate and its contact column, so the plate sits 0.73 left of the cell
+    # the generator centres the bottom plate with its contact column, so the plate sits 0.73 left of the cell
     set height [expr {$mim_unit + 0.4}]
-    set pitch [expr {$mim_unit + 1.86 + 1.2}]
     set rise [expr {$height + 1.2}]
     set columns [expr {int(ceil($units / double($rows)))}]
     set low [expr {$bottom - 1.0}]
@@ -275,7 +259,7 @@ proc capacitor {units rows bottom left right} {
     set firsts [list $left]
     set seconds [list $right]
     for {set c 0} {$c < $columns} {incr c} {
-        set x [expr {($c - ($columns - 1) / 2.0) * $pitch}]
+        set x [expr {($c - ($columns - 1) / 2.0) * $mim_pitch}]
         set count [expr {min($rows, $units - $c * $rows)}]
         for {set j 0} {$j < $count} {incr j} {
             place $cell $x [expr {$bottom + $height / 2.0 + $j * $rise}]
@@ -300,14 +284,14 @@ proc capacitor {units rows bottom left right} {
     hwire m4 [tcl::mathfunc::min {*}$seconds] [tcl::mathfunc::max {*}$seconds] $high 0.8
     via3 $left $low
     via3 $right $high
-    return [list $low $high [expr {($columns - 1) / 2.0 * $pitch + $mim_unit / 2.0 + 0.93}]]
+    return [list $low $high]
 }
 
 drc off
 load vfc_core -silent
 
 if {[dict get $pair_unit w] < 0.66} {
-    error "two buses need pair strips of at least 0.66 um"
+    error "the pair's strips are too short for two buses across them"
 }
 mos pair sky130_fd_pr__nfet_01v8 [dict create w [expr {[dict get $pair_unit w] * [llength $pair_row]}] \
     l [dict get $pair_unit l] nf [llength $pair_row]]
@@ -322,14 +306,14 @@ mos switch_b sky130_fd_pr__nfet_01v8 $switch
 mos clamp sky130_fd_pr__pfet_01v8 $clamp
 mos short sky130_fd_pr__pfet_01v8 $short
 
-# columns: drivers, loads and switches at +-xd, then the risers, the supply trunks and the guard ring
+# columns from the axis out, the drivers, loads and switches at xd
 set isolation [expr {[geo driver_a ringx] + 0.585}]
 set xd [expr {$aid_width / 2.0 + $isolation + 1.43}]
 set x_gate [expr {$xd - [geo driver_a ringx] - 0.6}]
-set x_drain [expr {$xd + [geo driver_a ringx] + 1.1}]
-set x_sink [expr {$xd + $isolation + 2.43}]
+set x_drain [expr {$xd + max([geo driver_a ringx], [geo load_a ringx]) + 1.1}]
+set x_sink [expr {max($xd + $isolation + 2.43, $x_drain + 1.5)}]
 set slow_columns [expr {int(ceil($slow_units / double($slow_rows)))}]
-set x_slow [expr {max($x_sink + 1.5, ($slow_columns / 2.0) * ($mim_unit + 3.06) + 0.4)}]
+set x_slow [expr {max($x_sink + 1.5, $slow_columns / 2.0 * $mim_pitch + 0.4)}]
 set x_vdd [expr {$x_slow + 1.5}]
 set x_ring [expr {$x_vdd + 1.5}]
 set x_pdrain [expr {-[geo pmirror pitch] / 2.0}]
@@ -348,12 +332,12 @@ set switch_reach [expr {max([reach switch_a], [reach short])}]
 set y_switch [expr {$y_load + $load_reach + $gap + $switch_reach}]
 set y_fast [expr {$y_switch + $switch_reach + $gap + 1.5}]
 
-# square-law pair: an abba row with a dummy at each end, strips next to a dummy on vss
+# square-law pair, an abba row with a dummy at each end
 put pair 0 $y_pair
 set nf [geo pair nf]
 set lane [geo pair lane]
 set drain 0
-foreach k [range 0 $nf] {
+foreach k [seq 0 $nf] {
     set left [expr {$k == 0 ? "dummy" : [lindex $pair_row [expr {$k - 1}]]}]
     set right [expr {$k == $nf ? "dummy" : [lindex $pair_row $k]}]
     if {"dummy" ni [list $left $right] && $drain} {
@@ -380,11 +364,11 @@ foreach i [lsearch -all $pair_row dummy] {
     vwire m2 [finger pair $i] [pady pair bottom] $y_vss 0.26
 }
 
-# pmos mirror: the diode's and the output's units interleaved, the sources on vdd
+# pmos mirror, the diode's and the output's units interleaved
 put pmirror 0 $y_pmirror
 set nf [geo pmirror nf]
 set lane [expr {0.3 * [geo pmirror w]}]
-set y_vdd [bus pmirror -$lane [evens $nf] -$x_vdd $x_vdd]
+set y_vdd [bus pmirror -$lane [seq 0 $nf 2] -$x_vdd $x_vdd]
 set y_vdd_low $y_vdd
 set y_out [bus pmirror 0 [drains $pmirror_row out] $x_ndrain]
 set y_diode [bus pmirror $lane [drains $pmirror_row diode] $x_pdrain]
@@ -392,7 +376,7 @@ foreach side {left right} x [list -$x_vdd $x_vdd] {
     tie pmirror $side $y_vdd
     via2 $x $y_vdd
 }
-gates pmirror top [range 0 [expr {$nf - 1}]]
+gates pmirror top [seq 0 [expr {$nf - 1}]]
 set x [strip pmirror [lindex [drains $pmirror_row diode] 0]]
 via1 $x [pady pmirror top]
 vwire m2 $x $y_diode [pady pmirror top] 0.26
@@ -400,18 +384,18 @@ via2 $x_pdrain $y_pdrain
 via2 $x_pdrain $y_diode
 vwire m3 $x_pdrain $y_pdrain $y_diode
 
-# nmos mirror: the diode's units between the sinks'
+# nmos mirror, the diode's units between the sinks'
 put nmirror 0 $y_nmirror
 set nf [geo nmirror nf]
 set lane [expr {0.12 * [geo nmirror w]}]
-set y_vss [bus nmirror [expr {-3 * $lane}] [evens $nf] -$x_ring $x_ring]
+set y_vss [bus nmirror [expr {-3 * $lane}] [seq 0 $nf 2] -$x_ring $x_ring]
 lappend vss_ties $y_vss
 set y_sink(a) [bus nmirror -$lane [drains $nmirror_row a] -$x_sink]
 set y_sink(b) [bus nmirror $lane [drains $nmirror_row b] $x_sink]
 set y_diode [bus nmirror [expr {3 * $lane}] [drains $nmirror_row diode] $x_ndrain]
 tie nmirror left $y_vss
 tie nmirror right $y_vss
-gates nmirror top [range 0 [expr {$nf - 1}]]
+gates nmirror top [seq 0 [expr {$nf - 1}]]
 set x [strip nmirror [lindex [drains $nmirror_row diode] 0]]
 via1 $x [pady nmirror top]
 vwire m2 $x $y_diode [pady nmirror top] 0.26
@@ -431,12 +415,12 @@ foreach side {a b} sign {-1 1} {
     set outer [expr {$sign < 0 ? "left" : "right"}]
     set inner [expr {$sign < 0 ? "right" : "left"}]
     set nf [geo $name nf]
-    set y [bus $name -$lane [evens $nf] [expr {$sign * $x_sink}] [edge $name $inner]]
+    set y [bus $name -$lane [seq 0 $nf 2] [expr {$sign * $x_sink}] [edge $name $inner]]
     tie $name $outer $y
     tie $name $inner $y
     via2 [expr {$sign * $x_sink}] $y
     set dy [expr {$side eq "a" ? $lane : $lane - 0.7}]
-    set y_drain($side) [bus $name $dy [odds $nf] [expr {$sign * $x_drain}] [expr {-$sign * $x_gate}]]
+    set y_drain($side) [bus $name $dy [seq 1 $nf 2] [expr {$sign * $x_drain}] [expr {-$sign * $x_gate}]]
     via2 [expr {$sign * $x_drain}] $y_drain($side)
     gate_join $name [expr {$sign * $x_gate}]
     via1 [expr {-$sign * $x_gate}] $y_drain($side)
@@ -461,11 +445,11 @@ foreach side {a b} sign {-1 1} {
     set outer [expr {$sign < 0 ? "left" : "right"}]
     set nf [geo $name nf]
     set x_diode [expr {$sign * ($xd - [geo $name ringx] - 0.6)}]
-    set y [bus $name -$lane [evens $nf] [expr {$sign * $x_vdd}] {*}[expr {$side eq "a" ? [strip clamp 0] : ""}]]
+    set y [bus $name -$lane [seq 0 $nf 2] [expr {$sign * $x_vdd}] {*}[expr {$side eq "a" ? [strip clamp 0] : ""}]]
     set y_vdd_load($side) $y
     tie $name $outer $y
     via2 [expr {$sign * $x_vdd}] $y
-    set y [bus $name $lane [odds $nf] [expr {$sign * $x_drain}] $x_diode {*}[expr {$side eq "b" ? [strip clamp 1] : ""}]]
+    set y [bus $name $lane [seq 1 $nf 2] [expr {$sign * $x_drain}] $x_diode {*}[expr {$side eq "b" ? [strip clamp 1] : ""}]]
     gate_join $name $x_diode
     via1 $x_diode $y
     via2 [expr {$sign * $x_drain}] $y
@@ -492,10 +476,10 @@ foreach side {a b} sign {-1 1} {
     set lane [geo $name lane]
     set outer [expr {$sign < 0 ? "left" : "right"}]
     set nf [geo $name nf]
-    set y [bus $name $lane [odds $nf] [expr {$sign * $x_sink}] [strip short [expr {$side eq "a" ? 0 : 1}]]]
+    set y [bus $name $lane [seq 1 $nf 2] [expr {$sign * $x_sink}] [strip short [expr {$side eq "a" ? 0 : 1}]]]
     via1 [strip short [expr {$side eq "a" ? 0 : 1}]] $y v
     via2 [expr {$sign * $x_sink}] $y
-    set y_slow($side) [bus $name -$lane [evens $nf] [expr {$sign * $x_slow}]]
+    set y_slow($side) [bus $name -$lane [seq 0 $nf 2] [expr {$sign * $x_slow}]]
     via2 [expr {$sign * $x_slow}] $y_slow($side)
     set x_join($side) [expr {$sign * ($xd - [geo $name ringx] - 0.6)}]
     gate_join $name $x_join($side)
