@@ -16,13 +16,17 @@ build/rtl/vfc_counter_cosim.vvp: $(RTL) | setup
 rtl: build/rtl/vfc_counter_cosim.vvp
 
 # the drawn core, always redrawn from its script
-layout:
+layout: setup
 	mkdir -p build/layout
 	rm -f build/layout/vfc_core.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/vfc_core.tcl < /dev/null > magic.log 2>&1
 	! grep -E "^Error|must be at least" build/layout/magic.log
 	test -s build/layout/vfc_core.gds
+
+# plot of the drawn core for the documents
+layout-plot: layout
+	klayout -zz -r scripts/layout_plot.py -rd gds=build/layout/vfc_core.gds -rd png=doc/layout.png
 
 # transfer table of the converter at typical
 sim: rtl
