@@ -71,18 +71,19 @@ Two commands do all the set-up on a fresh machine and run the design:
 | `make sim` | builds the counter for co-simulation, runs the converter at typical and prints its transfer table (input against fout on both ranges) |
 | `make test` | what CI runs: builds everything from source, runs the project's own tests, runs the swing bench at tt and ss_cold, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
 
-`make blocks` runs the design benches of the shifter and pair (bench bias) and of the output stage (bench output) at every corner, and `make plots` redraws doc/transfer.png from the last whole signoff run, and installs gnuplot where it is missing.
+`make blocks` runs the design benches of the shifter and pair (bench bias) and of the output stage (bench output) at every corner, and `make plots` redraws doc/transfer.png from the last whole signoff run, and installs gnuplot where it is missing. `make layout` draws vfc_core in Magic into build/layout/vfc_core.gds, which signoff/core.toml checks for DRC, LVS and extraction, and `make layout-plot` redraws doc/layout.png from it.
 
-The project needs `signoff`, the sign-off command of this machine, on PATH, and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending. The set-up script installs tclsh, Icarus Verilog and ngspice from Debian where they are missing.
+The project needs `signoff`, the sign-off command of this machine, on PATH, and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending. The set-up script installs tclsh, Icarus Verilog and ngspice from Debian where they are missing. The layout needs Magic and KLayout on PATH, which it does not install.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit for each block, and the top level vfc |
+| layout/ | the Magic script that draws vfc_core with the kit's device generators |
 | rtl/ | vfc_counter and its d_cosim wrapper |
 | benches/ | plain ngspice decks, one for each measurement, and the fixture they share |
-| scripts/ | the waveform measurements that the benches print their figures with, and the set-up script |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | tests of the measurements, and their inputs in tests/cases/ |
-| doc/ | the design review, the swing study, the datasheet and one note for each design failure |
+| scripts/ | the waveform measurements that the benches print their figures with, the plot scripts and the set-up script |
+| signoff/ | the sign-off configurations of the converter and of the drawn core, the copies of the locked limits, and the pending list |
+| tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review, the swing study, the datasheet, the plot of the drawn core and one note for each design failure |
