@@ -18,7 +18,7 @@ set fast_rows 2
 set slow_units 41
 set slow_rows 7
 
-# Magic's extraction counts m4 over a MiM as m4 to m3 coupling on top of the MiM itself, so each
+# the extraction counts m4 over a mim as m4 to m3 coupling on top of the mim itself, so each
 # unit's top plate contact is kept narrow
 set mim_contact 0.5
 set mim_pitch [expr {$mim_unit + 3.06}]
@@ -306,7 +306,8 @@ mos switch_b sky130_fd_pr__nfet_01v8 $switch
 mos clamp sky130_fd_pr__pfet_01v8 $clamp
 mos short sky130_fd_pr__pfet_01v8 $short
 
-# columns from the axis out, the drivers, loads and switches at xd
+# columns from the axis out, the drivers, loads and switches at xd. the n-well ring of a deep
+# n-well reaches 1.03 inside its edge and 0.4 outside, and the p-well keeps 0.5 off the ring.
 set isolation [expr {[geo driver_a ringx] + 0.585}]
 set xd [expr {$aid_width / 2.0 + $isolation + 1.43}]
 set x_gate [expr {$xd - [geo driver_a ringx] - 0.6}]
@@ -405,8 +406,8 @@ vwire m3 $x_ndrain $y_out $y_diode
 via2 -$x_sink $y_sink(a)
 via2 $x_sink $y_sink(b)
 
-# drivers, each in its own p-well in deep n-well with the body on its source; driver b's drain
-# bus sits lower, so that the two cross-coupling wires pass each other between the wells
+# drivers, each in its own p-well in deep n-well with the body on its source. driver b's drain
+# bus sits lower, so that the two cross-coupling wires pass each other between the wells.
 put driver_a -$xd $y_driver
 put driver_b $xd $y_driver 1
 foreach side {a b} sign {-1 1} {
