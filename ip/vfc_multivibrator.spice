@@ -17,7 +17,7 @@ xdriver_b drain_b drain_a sink_b sink_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 
 * timing capacitors
 * c_fast of 0.25 pF sets the full-scale core near 320 MHz at tt and 164 MHz at ss_hot; smaller
 * couples the sources too weakly and the core stops at vin_min at ff_cold
-* four equal units, half of them each way round so that sink_a and sink_b see the same plates
+* four equal units, two each way round, so that sink_a and sink_b each have two top and two bottom plates
 xfast1 sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
 xfast2 sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
 xfast3 sink_b sink_a sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
