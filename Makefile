@@ -39,7 +39,7 @@ check: setup
 
 # the swing and switching delay of the multivibrator, a design bench with no row
 swing: setup
-	signoff sim signoff/vfc.toml swing --corner tt,ss_cold
+	signoff sim signoff/vfc.toml swing --corner tt,ss_cold,ff_hot
 
 # design benches of the shifter and pair and of the output stage, at every corner
 blocks: setup
