@@ -24,10 +24,12 @@ xdut vdd 0 sink_a sink_b slow en drain_a drain_b vfc_multivibrator
 * the output stage as the drain load, and the wiring of the drawn core
 xoutput vdd 0 drain_a drain_b en fout vfc_output
 cload fout 0 100f
-cwire_a drain_a 0 20f
-cwire_b drain_b 0 20f
-cwire_sink_a sink_a 0 15f
-cwire_sink_b sink_b 0 15f
+cwire_a drain_a 0 21f
+cwire_b drain_b 0 21f
+cwire_drains drain_a drain_b 1f
+cwire_sink_a sink_a 0 37f
+cwire_sink_b sink_b 0 37f
+cwire_sinks sink_a sink_b 7f
 
 * shifter and pair at full-scale input, with their sinks held where the multivibrator puts them
 vfull full_source 0 {vin_min + 0.5}
