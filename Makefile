@@ -1,8 +1,9 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/vfc_counter.sv rtl/vfc_counter_cosim.sv
+JOBS ?= 3
 
-.PHONY: all setup rtl sim check swing blocks test plots clean
+.PHONY: all setup rtl sim check swing blocks crossings test plots clean
 
 all: rtl
 
@@ -31,6 +32,14 @@ swing: setup
 # design benches of the shifter and pair and of the output stage, at every corner
 blocks: setup
 	signoff sim signoff/vfc.toml bias output --corner tt,ss_cold,ss_hot,ff_cold
+
+# the block benches at the crossings of the specification's ranges, outside CI;
+# the table is written even when a run fails, and any miss fails the target
+crossings: setup
+	status=0; \
+	signoff sim crossings/crossings.toml bias swing output -j $(JOBS) --out build/crossings || status=1; \
+	tclsh scripts/crossings.tcl crossings/crossings.toml build/crossings/spec doc/crossings_table.rst || status=1; \
+	exit $$status
 
 test: rtl check swing
 	status=0; \
