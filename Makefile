@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/vfc_counter.sv rtl/vfc_counter_cosim.sv
 JOBS ?= 3
 
-.PHONY: all setup rtl sim check swing blocks crossings test plots clean
+.PHONY: all setup rtl sim check patches swing blocks crossings test plots clean
 
 all: rtl
 
@@ -22,8 +22,14 @@ sim: rtl
 	tclsh scripts/transfer.tcl build/signoff/vfc.sim.function/spec/function/tt 1.8
 
 # the project's own tests
-check: setup
+check: setup patches
 	tclsh tests/run.tcl
+
+# the planted faults still apply to the design they damage
+patches:
+	@for patch in tests/faults/*.patch; do \
+		patch -p1 --dry-run --force --quiet < $$patch > /dev/null || { echo "$$patch no longer applies"; exit 1; }; \
+	done
 
 # the swing and switching delay of the multivibrator, a design bench with no row
 swing: setup
