@@ -73,6 +73,8 @@ Two commands do all the set-up on a fresh machine and run the design:
 
 `make blocks` runs the design benches of the shifter and pair (bench bias) and of the output stage (bench output) at every corner, and `make plots` redraws doc/transfer.png from the last whole signoff run, and installs gnuplot where it is missing.
 
+`make crossings` runs the shortest bench of each block (bias, swing and output) at the crossings of the specification's ranges, outside CI, and writes the results table of "Corner crossings" in doc/. `make patches` checks that every planted fault in tests/faults/ still applies to the design, and `make check` runs it first.
+
 The project needs `signoff`, the sign-off command of this machine, on PATH, and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending. The set-up script installs tclsh, Icarus Verilog and ngspice from Debian where they are missing.
 
 ## Files
@@ -81,8 +83,9 @@ The project needs `signoff`, the sign-off command of this machine, on PATH, and 
 |---|---|
 | ip/ | one hand-written SPICE subcircuit for each block, and the top level vfc |
 | rtl/ | vfc_counter and its d_cosim wrapper |
-| benches/ | plain ngspice decks, one for each measurement, and the fixture they share |
-| scripts/ | the waveform measurements that the benches print their figures with, and the set-up script |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | tests of the measurements, and their inputs in tests/cases/ |
-| doc/ | the design review, the swing study, the datasheet and one note for each design failure |
+| benches/ | plain ngspice decks, one for each measurement, the fixture they share, and benches.toml, the cells and benches that every configuration includes |
+| scripts/ | the waveform measurements that the benches print their figures with, the judge of the crossing runs, and the set-up script |
+| signoff/ | the sign-off configuration with its planted faults, the copy of the locked limits, and the pending list |
+| crossings/ | the configuration of the crossing corners, which CI does not run |
+| tests/ | tests of the measurements and of the crossings judge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review, the swing study, the corner crossings, the datasheet and one note for each design failure |
