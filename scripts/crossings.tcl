@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval crossings {
-    # checks; keys expand the % of a figure name
+    # checks, with the % of a figure name expanded by each key
     variable checks {
         {bench bias check "shifter gain over the span" figure shifter_gain
             kind window low 0.95 high 1.05 format %.3f}
@@ -38,7 +38,7 @@ namespace eval crossings {
         {bench output check "fout over the core rate, every case" figure %_fout_mhz over %_core_mhz
             keys {deck {^\s*set label = (\S+)$}} kind window low 0.495 high 0.505 format %.3f}
         {bench output check "fout edges while en is low, every case" figure %_disabled_edges
-            keys {deck {^\s*set label = (\S+)$}} kind max high 0 unit edges format %.0f}
+            keys {deck {^\s*set label = (\S+)$}} kind max high 0 unit edges}
     }
     variable defaults {keys {} over "" scale 1 low "" high "" unit "" format %.3g}
 }
