@@ -61,14 +61,15 @@ echo "fullscale_ua = $span_10"
 destroy all
 
 save v(sink_a) v(sink_b) v(drain_a) v(drain_b)
-set points = ( 4 6 9 13 18 25 32 40 $span_1 $span_2 $span_3 $span_4 $span_5 $span_6 $span_7 $span_8 $span_9 $span_10 )
+set points = ( 4 6 9 13 18 25 32 40 )
+set span_points = ( $span_1 $span_2 $span_3 $span_4 $span_5 $span_6 $span_7 $span_8 $span_9 $span_10 )
 set stopped = 0
 
 * fast range, fixed currents and then the pair's currents over the span
 * figures come from the twelfth to seventeenth rising crossings, late enough that a
 * ringing that decays after en rises is not taken for an oscillation
 set index = 0
-foreach ua $points
+foreach ua $points $span_points
   let count = $index + 1
   set index = $&count
   if $index > 8
