@@ -154,9 +154,11 @@ let x_mean = mean(share)
 let y_mean = mean(frequency)
 let gain = mean((share - x_mean) * (frequency - y_mean)) / mean((share - x_mean) ^ 2)
 let error = frequency - y_mean - gain * (share - x_mean)
-let error_pct = 100 * vecmax(abs(error)) / $core_span10
-echo "span_error_pct = $&error_pct"
 echo "fullscale_core_mhz = $core_span10"
+if $core_span10 > 0
+  let error_pct = 100 * vecmax(abs(error)) / $core_span10
+  echo "span_error_pct = $&error_pct"
+end
 
 * f against sqrt(Is) as f against the input, fixed currents
 compose overdrive values 6 9 13 18 25 32
@@ -166,8 +168,10 @@ let x_mean = mean(overdrive)
 let y_mean = mean(frequency)
 let gain = mean((overdrive - x_mean) * (frequency - y_mean)) / mean((overdrive - x_mean) ^ 2)
 let error = frequency - y_mean - gain * (overdrive - x_mean)
-let error_pct = 100 * vecmax(abs(error)) / $core_is40
-echo "linearity_error_pct = $&error_pct"
+if $core_is40 > 0
+  let error_pct = 100 * vecmax(abs(error)) / $core_is40
+  echo "linearity_error_pct = $&error_pct"
+end
 
 * slow range at 6 and 32 uA
 alterparam range = 1
@@ -195,8 +199,10 @@ foreach ua 6 32
   end
   destroy all
 end
-let ratio = ($core_is32 - $core_is6) / ($slow_32 - $slow_6)
-echo "gain_ratio = $&ratio"
+if $slow_32 > $slow_6
+  let ratio = ($core_is32 - $core_is6) / ($slow_32 - $slow_6)
+  echo "gain_ratio = $&ratio"
+end
 .endc
 
 .end

@@ -50,15 +50,17 @@ The table comes from ``make crossings``, that is ``signoff sim crossings/crossin
 Failures
 --------
 
-**Pair Vds at the top of the span, tt_cold_low and ss_lowrc_cold.** At ss, 1.62 V and -40 C the pair runs 0.80 V of overdrive at the top of the span, and the pfet_01v8_lvt mirror diode takes 0.82 V of Vsg at 0.93 uA/um, close to the 0.83 V that the gate-voltage table in "Budgets" of "semitone-vfc architecture" gives at 1 uA/um. That leaves the pair 0.79 V of Vds, 3 mV short of its overdrive where the budget asks for 0.1 V above it. With typical devices the margin is 61 mV. The Vdsat of the model is lower, so the pair stays saturated, by 163 mV with slow devices and 229 mV with typical ones. The bench has no kit passives, so the specification's ss_cold corner gives the same 3 mV, and no row of the specification holds this budget. The top overdrive is high because vin_min puts about 0.30 V of overdrive at the bottom of the span, where the plan aimed at about 0.2 V. The size comment of the mirror in the pair's netlist expects 0.19 V at ss_cold. A debug deck of bench bias that prints the pair's Vds and overdrive and the diode's Vsg at the top of the span gave these figures (signoff sim, schematic, ss_cold and tt_cold_low).
+The table and the figures below are from the last ``make crossings`` on the design with the regeneration aid (signoff sim, schematic). Bench swing adds the drain and source wiring of the drawn core as capacitors.
 
-**Lowest source point, ss_lowrc_cold.** The sources of the multivibrator fall below 0.10 V from 18 uA on and reach 0.035 V at 40 uA. This is the headroom limit of ss_cold that the note "Fast-range linearity and gain ratio at ss_cold" records, where the loads' Vsg and the drivers' Vgs leave nothing of 1.62 V at -40 C. Low capacitance does not change these levels. At tt_cold_low the lowest point is 0.108 V at 40 uA, the top of the bench's sweep, and the table shows a pass. The converter's own sink current at full scale is 62.5 uA at that corner (bench bias), and a debug deck of bench swing at 56 and 63 uA gave 0.078 V and 0.068 V (signoff sim, schematic), so at the converter's full scale the sources fall below 0.10 V at tt_cold_low too.
+**Pair Vds at the top of the span, tt_cold_low and ss_lowrc_cold.** At ss, 1.62 V and -40 C the pair runs 0.80 V of overdrive at the top of the span, and the pfet_01v8_lvt mirror diode takes 0.82 V of Vsg at 0.93 uA/um, close to the 0.83 V that the gate-voltage table in "Budgets" of "semitone-vfc architecture" gives at 1 uA/um. That leaves the pair 0.79 V of Vds, 3 mV short of its overdrive where the budget asks for 0.1 V above it. With typical devices the margin is 61 mV. The Vdsat of the model is lower, so the pair stays saturated, by 163 mV with slow devices and 229 mV with typical ones. The bench has no kit passives, so the specification's ss_cold corner gives the same 3 mV, and no row of the specification holds this budget. The top overdrive is high because vin_min puts about 0.30 V of overdrive at the bottom of the span, where the plan aimed at about 0.2 V.
 
-**Slow range stops, ff_highrc_hot.** The run ends at the first slow-range point, 5 uA, with no settled oscillation, so every check of bench swing misses at this corner. Before it, the fast range ran at all eight currents, with its lowest source point at 0.63 V and its drain common mode from 1.14 V at 40 uA to 1.32 V at 3 uA, which is above the window up to 8 uA. A debug run of the slow range alone at 5, 12, 18 and 34 uA for 4 us (signoff sim, schematic) showed both drains settled balanced, less than 0.3 mV apart, at 5 and 12 uA, and swinging by 0.15 V and 0.28 V at 18 and 34 uA. The specification's ff_hot corner, with low passives, gives the same, so the fast devices at 1.62 V and 125 C stop it, not the high capacitance. This is the loop-gain limit at the bottom of the span that "Operating window" of "semitone-vfc architecture" describes. The converter's sink current at vin_min is 7.6 uA at this corner (bench bias). In the whole converter at ff_hot the stop reaches both ranges. Its function bench, run on a clean copy by ``signoff run signoff/vfc.toml --only faults`` (schematic), gives 7 good points of 10, with the fast range stopped at 0 and 25% of the span and the slow range at 0%. Why the block bench stops on the slow range at currents where its fast range runs, while the converter stops first on the fast range, has not been found.
+**The multivibrator latches near full scale, ss_lowrc_cold.** With slow devices at 1.62 V and -40 C and low capacitance, the core runs up to 32 uA and up to 70% of the span (247 MHz), and stops at 40 uA and from 80% of the span to full scale, with its drains held apart. Low capacitance raises the frequency at a given current, and at this corner the top of the span is where the lowest source point reaches the floor that the note "Fast-range linearity and gain ratio at ss_cold" describes, so the off driver can no longer turn on. With the specification's ss_cold corner (high capacitance) the same bench runs at every point and only flattens above 80% of the span. This crossing is not mended, because the headroom that would mend it is the one the note judges out of reach, and it is listed in signoff/pending.
 
-**Drain common mode, ff_highrc_cold.** The drains sit at 1.29 V at 3 uA and 1.26 V at 5 uA, above the window, and inside it from 8 uA on. The specification's ff_cold corner gives 1.28 V and 1.26 V at the same currents (bench swing, signoff sim, schematic), so the fast devices at 1.98 V set the level and the capacitors do not. At low current the loads need little Vsg, and the drains rise towards the supply. The converter's own sink current at vin_min is 16.5 uA at this corner (bench bias), where the drains sit near 1.21 V, so the converter stays inside the window and only the lowest currents of the bench leave it.
+**A run voided at ss_lowrc_hot.** The core does not oscillate at 4 uA there, and ngspice stops the run with an error in the measurement of the stopped point, so no figure of the run is judged. The converter's own sink current at vin_min is 5.7 uA at this corner (bench bias), above that point, and the fast range runs from 6 uA up (35.7 MHz). The crossing is listed as not judged rather than met.
+
+**Drain common mode at low currents, ff_highrc_cold and ff_highrc_hot.** The drains sit at 1.25 to 1.27 V at 4 uA, above the window of 0.65 to 1.25 V, and inside it from 6 to 9 uA on. At low current the loads need little Vsg and the drains rise towards the supply. The converter's own sink current at vin_min is 16.5 uA at ff_cold and 7.6 uA at ff_hot (bench bias), so the converter itself stays inside the window, and only the lowest currents of the bench leave it.
 
 Limits of the runs
 ------------------
 
-Bench output sets the common mode and rate of its stimulus from the supply alone, 0.65 V and a 176 MHz core below 1.7 V. At the hot crossings at 1.62 V bench swing puts the drains between 1.00 V and 1.19 V (ss_lowrc_hot) and between 1.14 V and 1.32 V (ff_highrc_hot), so the output stage passes there at a common mode that the converter does not give it. Bench swing stops its sweep at 40 uA, below the converter's full-scale sink current at every cold crossing (56 to 79 uA, bench bias).
+Bench output sets the common mode and rate of its stimulus from the supply alone, 0.65 V and a 176 MHz core below 1.7 V. At the hot crossings at 1.62 V bench swing puts the drains between 0.98 V and 1.11 V (ss_lowrc_hot, up to 40 uA) and between 1.13 V and 1.27 V (ff_highrc_hot), so the output stage passes there at a common mode that the converter does not give it. Bench swing also runs the core at the pair's own currents over the span (core_mhz_span1 to core_mhz_span10). The table does not judge those points, and the figures above that name a share of the span come from them.

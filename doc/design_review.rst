@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of semitone-vfc was reviewed before design work began, and a second reading of the plan and the specification added two more cases. Each finding below names the case that failed, its severity, the fix or the reason for none, and the run that covers it. Fatal means that a row of the specification could not be met as planned. Every run named here is a bench of signoff/vfc.toml on the schematic, and CI runs it at tt, ss_cold, ss_hot and ff_cold unless the row says otherwise.
+The plan of semitone-vfc was reviewed before design work began, and a second reading of the plan and the specification added two more cases (S1 and S2). The first cut was then reviewed against its measured figures (findings 10 to 14), and the change that this review led to, a regeneration aid in the multivibrator and a fifth corner, was reviewed again before it was built (findings R1 to R8). Each finding below names the case that failed, its severity, the fix or the reason for none, and the run that covers it. Fatal means that a row of the specification could not be met as planned. Every run named here is a bench of signoff/vfc.toml on the schematic, and CI runs it at tt, ss_cold, ss_hot and ff_cold unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan of semitone-vfc was reviewed before design work began, and a second rea
    * - 2
      - Linearity over 10 to 90% of the span. The swing follows the square root of Is only in strong inversion, and at the planned densities the loads sit in moderate inversion at the bottom of the span, where f goes as the square of the overdrive.
      - fatal
-     - The swing bench ran first, at tt and ss_cold (doc/swing.rst). It confirmed the moderate inversion at the bottom. The fix narrows the current range instead: vin_min is 0.3 V, so the pair's overdrive is about 0.34 V at the bottom of the span and Is moves about 5:1 over it rather than 12:1. The switching delay bends the fast range the other way. The slow range now deviates by at most 0.78% and the fast range by at most 0.66% at tt, ss_hot and ff_cold, but the fast range reaches 4.74% at ss_cold, where the sinks run out of headroom (doc/failures/ss-cold-headroom.rst, pending).
+     - The swing bench ran first, at tt and ss_cold ("Multivibrator swing"). It confirmed the moderate inversion at the bottom. The fix narrows the current range instead: vin_min is 0.3 V, so the pair's overdrive is about 0.34 V at the bottom of the span and Is moves about 5:1 over it rather than 12:1. The switching delay bends the fast range the other way. The slow range now deviates by at most 0.78% and the fast range by at most 0.66% at tt, ss_hot and ff_cold, but the fast range reaches 4.74% at ss_cold, where the sinks run out of headroom (note "Fast-range linearity and gain ratio at ss_cold", pending).
      - linearity_fast and linearity_slow (bench linearity); the swing bench at tt and ss_cold, run by ``make test``.
    * - 3
      - Full scale at ss_hot. A 150 MHz target at tt gave 75 to 83 MHz at ss_hot, and 255 MHz at ff_cold, above the counter's constraint.
@@ -57,13 +57,108 @@ The plan of semitone-vfc was reviewed before design work began, and a second rea
      - minor
      - Corrected in the budget.
      - power row at tt (bench fullscale).
-   * - 10
+   * - S1
      - The counter never returns done when fin is stopped (en low) or slower than the gate, because the fin side never sees the gate change.
      - serious
      - In the clk domain, done is cleared at start, and a timeout of 128 clk cycles after the gate closes resets the fin side and returns done with the count seen so far (0 when fin is stopped).
      - counter_bench, not built yet (signoff/pending names both cases).
-   * - 11
+   * - S2
      - overdrive_bottom can pass with less than 0.1 V of real overdrive, because the delay bends the fast range down at the top and moves the line's zero below the pair's threshold.
      - serious
      - overdrive_mv is the lower of the line's figure and the pair's simulated vgs - vth at vin_min. Both are printed as well (line_overdrive_mv, pair_overdrive_mv).
      - overdrive_bottom (bench linearity); tests figures-linearity-line and figures-linearity-pair of tests/measure.test.
+
+Review of the first cut
+-----------------------
+
+The first cut was run at four corners and read, with its netlists and measured figures, by a reviewer who had no part in it and who also ran single devices and the multivibrator alone. Its findings changed the plan (a regeneration aid, and ff_hot as a fifth corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - ff, 1.62 V, 125 C. The converter stopped at vin_min and at 25% on the fast range, and its slow range ran at 2.4 times a tenth of the fast one.
+     - fatal
+     - ff_hot is a locked corner, so every row runs there. The regeneration aid keeps the core running (note "Regeneration aid and its tail current"), and lvt range switches mend the slow range (note "Slow range too fast at ff_hot").
+     - Every row of signoff/vfc.toml at ff_hot, on the extracted core; bench swing at ff_hot (stopped_points), which ``make swing`` runs.
+   * - 11
+     - Loop gain at the bottom of the span. In weak inversion gm(driver)/gm(load) at balance is near 1.3 whatever the widths, and the drawn core adds drain capacitance.
+     - fatal
+     - The aid, sized with the drawn core's drain and source wiring in the bench (21 fF per drain, 1 fF between the drains, 37 fF per source, 7 fF between the sources, taken from the extraction of the drawn core).
+     - function_corners and startup at every corner on the extracted core (signoff/vfc.toml with the layout key).
+   * - 12
+     - Headroom at ss_cold and full scale. The lowest source point is near 0 V against the 0.10 V that the sinks need.
+     - serious
+     - Not reached. The budget in volts and the attempts are in the note "Fast-range linearity and gain ratio at ss_cold". linearity_fast and gain_ratio stay unmet at ss_cold.
+     - linearity_fast and gain_ratio at ss_cold; bench swing at ss_cold, figure source_low_v_span10 (the lowest source point at the pair's full-scale current).
+   * - 13
+     - The first cut's headroom note proposed driver gates shifted down from the drains, which lowers the sinks by the shift.
+     - serious
+     - Not taken, and the note is corrected.
+     - None, a direction not built.
+   * - 14
+     - A shifter overdrive that rises with temperature, or a higher vin_min.
+     - serious
+     - Neither is taken. The runs of the change show that the ss_cold top and the ss_hot full scale pull Is in opposite directions at a fixed ratio of 1.87 (bench bias), which a temperature coefficient of the shifter would change, but that is an architecture change with its own review.
+     - None, directions not built.
+
+Review of the operating-window change
+-------------------------------------
+
+Before the aid was built, a reviewer who had no part in the design read only the specification and the changed plan, sized a core of its own by the plan's rules, and worked start-up with the aid, the bottom of the span at ff_hot, the top at ss_cold, the slow range and the gain ratio through it in ngspice. Its core and currents differ from the design's (Is of 2 to 3 uA at vin_min against 5.7 to 16.5 uA here), so its figures show mechanisms, and the design's own runs are named beside each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The aid's current also flows through the diode loads, so in weak inversion it cannot lift gm/I above the devices' own ratio, and alone it is no latch. The reviewer's core stopped or decayed at vin_min at ff_hot or ff_cold for every load width it tried.
+     - fatal
+     - Confirmed in part. The aid helps because its gm is not degenerated by the timing capacitor, and the balance condition 2 C (gm_d + gm_aid - g_load) > gm_d C_drain sets C_fast as well as the tail. With 5 um capacitor units, a 6 um aid and about 17 uA of tail at ff_hot, the design runs at every current from 4 to 40 uA at ff_hot (bench swing, schematic with the drawn wiring). 4.8 um units or less tail stop it at mid-scale.
+     - bench swing at ff_hot (stopped_points); function_corners and startup at ff_hot on the extracted core.
+   * - R2
+     - The top of the span at ss_cold is about 0.12 V short of the 0.10 V that the sinks need, not 0.03 V.
+     - fatal
+     - Accepted. No sizing reaches it (note "Fast-range linearity and gain ratio at ss_cold"). The core also latches at full scale when the aid's tail at ss_cold is much above or below 12 uA, so that tail is held there.
+     - linearity_fast and gain_ratio at ss_cold, pending; bench swing at ss_cold (source_low_v_span10).
+   * - R3
+     - The aid's tail has no headroom at ss_cold, so the aid fades there and the model must treat it as corner-dependent.
+     - serious
+     - Accepted. The tail is a long nfet_01v8 mirror in triode at ss_cold, and the model's swing and delay tables are fitted at each corner.
+     - The model bench, not built yet (signoff/pending).
+   * - R4
+     - No cell or bench defines the aid's bias, and a self-biased one without start-up stays off.
+     - serious
+     - The bias is two resistors of the kit into an nfet diode, with no feedback loop, so it has one operating point and needs no start-up device.
+     - startup at every corner on the extracted core.
+   * - R5
+     - The tail is five to seven times the bottom Is of the reviewer's core, and a power figure of 1.9 mW follows if the plan's ff_cold bottom current were right.
+     - serious
+     - The design's Is at vin_min is 5.7 to 16.5 uA and at full scale 30 to 79 uA (bench bias), and its tail is 12 to 23 uA (bench swing, aid_tail_ua, at the operating point).
+     - bench bias and bench swing; power at tt.
+   * - R6
+     - A fixed tail bends the bottom of the fast range, so that linearity_fast and the line's overdrive_bottom figure fall.
+     - serious
+     - Checked on the design rather than changed. A tail that tracks Is stopped the core at the bottom of the span at ff_cold and ff_hot (note "Regeneration aid and its tail current").
+     - linearity_fast and overdrive_bottom at every corner on the extracted core.
+   * - R7
+     - The aid treats the two ranges differently, and the reviewer's gain ratio reached 8.11 at ff_cold, with the mismatch samples run at tt alone.
+     - serious
+     - C_slow is sized from the simulated ratios. The mismatch row's corners are set by the locked limits.
+     - gain_ratio at every corner and gain_ratio_mismatch at tt.
+   * - R8
+     - The budget has no row for the aid's tail and bias.
+     - minor
+     - They draw about 23 uA at tt (a tail of 17 uA and a third of that in the bias), within the power budget.
+     - power at tt; the supply current with en low (bench startup).

@@ -42,4 +42,70 @@ Widening the loads lowers their Vsg, but it also lowers the loop gain at the bot
      - reduced deck, four corners
      - fast 3.94% at ss_cold, gain ratio 6.96 there and 11.36 at ss_hot; full scale 81.9 MHz at ss_hot; runs at every input at ff_cold
 
-The design takes 13 um loads and 40 um drivers, the one of these that keeps the core running at every corner and meets fullscale_frequency, the slow range and every tt row, and leaves linearity_fast and gain_ratio pending at ss_cold. The spread of the gain ratio between ss_cold and ss_hot is wider than the 8 to 12 of the row, so no C_slow meets both, and C_slow is kept where ss_hot passes. A fix needs more supply for the multivibrator than the loads and drivers of the plan leave at 1.62 V, for example drivers whose gates are shifted down from the drains, which changes the architecture and needs its own review.
+The first cut took 13 um loads and 40 um drivers, the one of these that kept the core running at four corners and met fullscale_frequency, the slow range and every tt row, and left linearity_fast and gain_ratio pending at ss_cold. The spread of the gain ratio between ss_cold and ss_hot is wider than the 8 to 12 of the row, so no C_slow meets both.
+
+An earlier version of this note proposed driver gates shifted down from the drains. That is wrong: the driver's source follows its gate, so a downward shift lowers the sources, and the sinks with them, by the shift. An upward shift would have to be at least 0.14 V at ss_cold and at most about 0.15 V at ff_cold to keep the on driver saturated, and no follower of the kit gives so small a shift. A shifter overdrive that rises with temperature, and a higher vin_min, were also looked at and not taken (the design review, section "Review of the first cut").
+
+Headroom budget
+---------------
+
+At ss_cold (1.62 V, -40 C) the lowest source point at full scale is the supply less the Vsg of the on load, which carries 2 Is plus the aid's tail, less the Vgs at which the off driver turns on. The kit's devices give these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Volts
+   * - supply
+     - 1.62
+   * - pfet_01v8 load, L = 0.15 um, diode at 1 uA/um (a load of about 120 um)
+     - 0.93
+   * - pfet_01v8 load at 3 uA/um
+     - 0.99
+   * - the 16 um load at 2 Is + tail, 7.7 uA/um, measured from the drain level
+     - 0.98
+   * - nfet_01v8_lvt driver turning on, 0.1 uA/um
+     - 0.57
+   * - what the sinks need to stay saturated
+     - 0.10
+
+With any load width the budget leaves at most 1.62 - 0.93 - 0.57 = 0.12 V, and only with loads so wide that the core no longer regenerates at ff_hot. With the 16 um loads that keep it running there, it leaves about 0.07 V before the driver's current and 0.03 V measured (swing bench at the full-scale current of ss_cold, source_low_v_span10, schematic with the drawn wiring). The sinks are therefore in triode at the end of every ramp near full scale, the fast range flattens above 75% of the span, and linearity_fast and gain_ratio stay unmet at ss_cold. The rows are judged out of reach with the devices that the specification names.
+
+Attempts with the regeneration aid
+----------------------------------
+
+The runs below are from the swing bench (schematic, fast range at the pair's currents over the span), whose span_error_pct is the converter's linearity with an ideal mirror. The first three were made with the bench's early version, which took its figures from the third to the eighth crossing and put 15 fF on each drain, and would not have shown a stop at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold, lowest source point at full scale
+     - ss_cold, span error
+     - Other corners
+   * - loads 26 um, pair units 0.75/4, C_fast 0.25 pF, 2 um aid with a 9 uA tail
+     - 0.038 V
+     - 4.89%
+     - full-scale core 813 MHz at ff_cold and 191 MHz at ss_hot, a spread of 4.3
+   * - loads 18 um, pair units 0.6/4 (Is 22% lower)
+     - 0.036 V
+     - 2.70%
+     - full-scale core 138 MHz at ss_hot, under the 160 MHz that 80 MHz needs
+   * - loads 15 um, pair units 0.6/4, C_fast 0.15 pF, 4 um aid
+     - 0.035 V
+     - 5.59%
+     - stops at mid-scale at ff_hot (found once the bench was corrected)
+   * - loads 13 um, pair units 0.75/4, 5 um capacitor units, 6 um aid, extracted drain wiring
+     - 0.021 V
+     - 9.08%
+     - 151 MHz at ss_hot, under 160 MHz
+   * - loads 16 um, pair units 0.7/4, 4.6 um units, second aid bias branch
+     - latches at full scale
+     -
+     - 161 MHz at ss_hot
+   * - loads 16 um, pair units 0.75/4, 5 um units, second aid bias branch (the design)
+     - 0.030 V
+     - 8.00%
+     - runs at every current at every corner, 160 MHz at ss_hot
+
+A lower Is helps the ss_cold top only in proportion to ss_hot's full scale, because Is at ss_cold is 1.87 times Is at ss_hot at every input (bench bias). No attempt met both the ss_cold rows and the 80 MHz of ss_hot.

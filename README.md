@@ -2,7 +2,7 @@
 
 semitone-vfc is a voltage-to-frequency converter macro for SKY130. It turns an analog input of 0.5 V span into a pulse rate that reaches 80 MHz or more at full scale on its fast range, with a second range ten times slower, and a gated counter in SystemVerilog turns that rate into a code. It serves chips that digitise slow sensor and supply voltages through a counter.
 
-The converter is a square-law linearised relaxation oscillator after the v.c.o. of "Integrated voltage-controlled oscillator circuit using single-channel m.o.s. technology" (S. Can and C.A.T. Salama, IEE Journal on Electronic Circuits and Systems, 1978, equations 5 to 9). A source-coupled multivibrator swings its timing capacitor by an amount that grows with the square root of its charging current, so its frequency grows with the square root of that current. A matched nfet_01v8 pair in saturation sets the current, which is square-law in the pair's overdrive, so the frequency becomes linear in the input.
+The converter is a square-law linearised relaxation oscillator after the v.c.o. of "Integrated voltage-controlled oscillator circuit using single-channel m.o.s. technology" (S. Can and C.A.T. Salama, IEE Journal on Electronic Circuits and Systems, 1978, equations 5 to 9). A matched nfet_01v8 pair in saturation sets the charging current Is of a source-coupled multivibrator, and Is is square-law in the pair's overdrive. In the article's analysis the multivibrator swings its timing capacitor by an amount that grows with the square root of Is, so that the frequency grows with the square root of Is and becomes linear in the input. The loads of this design are not in strong inversion over the whole span, and the measured swing does not follow that law. On the swing bench at tt (`make swing`, schematic, with the wiring of the drawn core added as capacitors) the swing across the capacitor falls from 118 mV at 4 uA to 69 mV at 18 uA, where the regeneration aid's fixed tail sets most of the drain swing, and then grows only as about Is to the power 0.25, to 85 mV at 40 uA. The frequency therefore grows faster than the square root of Is over the lower part of the span. The switching delay, about 40 fC divided by Is at tt, bends the top of the span the other way, and the converter's linearity comes from the balance of the two.
 
 ```
  vin ──► vfc_shifter ──vg──► ┌──────────────── vfc_core ─────────────────┐
@@ -69,7 +69,7 @@ Two commands do all the set-up on a fresh machine and run the design:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the counter for co-simulation, runs the converter at typical and prints its transfer table (input against fout on both ranges) |
-| `make test` | what CI runs: builds everything from source, runs the project's own tests, runs the swing bench at tt and ss_cold, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
+| `make test` | what CI runs: builds everything from source, runs the project's own tests, builds the drawn core, runs the swing bench at tt, ss_cold and ff_hot, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
 
 `make blocks` runs the design benches of the shifter and pair (bench bias) and of the output stage (bench output) at every corner, and `make plots` redraws doc/transfer.png from the last whole signoff run, and installs gnuplot where it is missing. `make layout` draws vfc_core in Magic into build/layout/vfc_core.gds, which signoff/core.toml checks for DRC, LVS and extraction, and `make layout-plot` redraws doc/layout.png from it.
 
