@@ -7,12 +7,17 @@ set nmirror {w 30 l 1 nf 6}
 set nmirror_row {a b diode b diode a diode a b}
 set driver {w 40 l 0.15 nf 8}
 set load {w 13 l 0.15 nf 8}
-set switch {w 10 l 0.15 nf 2}
+set switch {w 20 l 0.15 nf 4}
 set clamp {w 2 l 0.15 nf 1}
 set short {w 4 l 0.15 nf 1}
+set aid_unit {w 1.5 l 0.15}
+set aid_row {a a b b b b a a}
+set tail_unit {w 1 l 1}
+set tail_row {tail tail tail diode diode tail tail tail}
+set bias_resistor {l 240 w 0.35 segments 17}
 
 # timing capacitors in equal square units
-set mim_unit 5.41
+set mim_unit 5
 set fast_units 4
 set fast_rows 2
 set slow_units 41
@@ -24,7 +29,7 @@ set mim_contact 0.5
 set mim_pitch [expr {$mim_unit + 3.06}]
 
 # room on the axis between the drivers' deep n-wells for the regeneration aid
-set aid_width 12
+set aid_width 16
 
 # space between rows
 set gap 2
@@ -126,7 +131,8 @@ proc mos {name model size} {
     dict set geometry $name [dict create cell [generated $model [list w $w l $l nf $nf]] nf $nf w $w pitch $pitch \
         pad [expr {$w / 2.0 + $poly}] padw [expr {max(0.29, $l - 0.04)}] alternate [expr {$nf > 1 && $l < 0.26}] \
         ringx [expr {(($nf - 1) * $pitch + 2 * $half + 0.85) / 2.0}] ringy [expr {($w + 2 * $poly + 1.02) / 2.0}] \
-        well [expr {$pfet ? 0.265 : 0.21}] lane [expr {$w < 1 ? $w / 2.0 - 0.13 : $w / 4.0}]]
+        well [expr {$pfet ? 0.265 : 0.21}] lane [expr {$w < 1 ? $w / 2.0 - 0.13 : $w / 4.0}] \
+        reach [expr {$w < 1 ? "h" : "v"}]]
 }
 
 proc put {name x y {flip 0}} {
@@ -205,7 +211,7 @@ proc bus {name dy strips args} {
     set y [expr {[geo $name y] + $dy}]
     set xs $args
     foreach k $strips {
-        via1 [strip $name $k] $y [expr {[geo $name w] < 1 ? "h" : "v"}]
+        via1 [strip $name $k] $y [geo $name reach]
         lappend xs [strip $name $k]
     }
     hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.26
@@ -232,6 +238,21 @@ proc drains {row letter} {
         lappend found [expr {2 * $u + 1}]
     }
     return $found
+}
+
+# the strips of one parity whose neighbouring fingers all carry the letter
+proc strips_between {row letter parity} {
+    set found {}
+    foreach k [seq $parity [llength $row] 2] {
+        if {[lsort -unique [lrange $row [expr {$k - 1}] $k]] eq [list $letter]} {
+            lappend found $k
+        }
+    }
+    return $found
+}
+
+proc row_size {unit row} {
+    dict create w [expr {[dict get $unit w] * [llength $row]}] l [dict get $unit l] nf [llength $row]
 }
 
 proc mirror_size {size row letters} {
@@ -301,10 +322,15 @@ mos driver_a sky130_fd_pr__nfet_01v8_lvt $driver
 mos driver_b sky130_fd_pr__nfet_01v8_lvt $driver
 mos load_a sky130_fd_pr__pfet_01v8 $load
 mos load_b sky130_fd_pr__pfet_01v8 $load
-mos switch_a sky130_fd_pr__nfet_01v8 $switch
-mos switch_b sky130_fd_pr__nfet_01v8 $switch
+mos switch_a sky130_fd_pr__nfet_01v8_lvt $switch
+mos switch_b sky130_fd_pr__nfet_01v8_lvt $switch
 mos clamp sky130_fd_pr__pfet_01v8 $clamp
 mos short sky130_fd_pr__pfet_01v8 $short
+mos aid sky130_fd_pr__nfet_01v8_lvt [row_size $aid_unit $aid_row]
+mos tail sky130_fd_pr__nfet_01v8 [row_size $tail_unit $tail_row]
+
+# three buses cross the aid's short strips, which leaves room only for vias reaching sideways
+dict set geometry aid reach h
 
 # columns from the axis out, the drivers, loads and switches at xd. the n-well ring of a deep
 # n-well reaches 1.03 inside its edge and 0.4 outside, and the p-well keeps 0.5 off the ring.
@@ -435,6 +461,106 @@ foreach side {a b} sign {-1 1} {
     hwire m2 $x [expr {$sign * $x_vdd}] $y 0.26
     via2 [expr {$sign * $x_vdd}] $y
 }
+
+# regeneration aid on the axis, the cross-coupled pair over its tail and bias diode. the rings
+# are joined in li down to the nmos mirror's, which is tied to vss.
+set y_tail [expr {$y_nmirror + [geo nmirror ringy] + 1.0 + [geo tail ringy]}]
+set y_aid [expr {$y_tail + [geo tail ringy] + 0.9 + [geo aid ringy]}]
+put tail 0 $y_tail
+put aid 0 $y_aid
+if {$y_drain(b) - [pady aid top] < 0.42} {
+    error "the aid pair's top gate wire runs into driver b's drain wire"
+}
+foreach sign {-1 1} {
+    set x [expr {$sign * ([geo tail ringx] - 1.0)}]
+    rect li [expr {$x - 0.085}] [edge nmirror top] [expr {$x + 0.085}] [edge tail bottom]
+    set x [expr {$sign * ([geo aid ringx] - 0.3)}]
+    rect li [expr {$x - 0.085}] [edge tail top] [expr {$x + 0.085}] [edge aid bottom]
+}
+
+# tail and diode, one row of common gate and source
+set nf [geo tail nf]
+set lane [geo tail lane]
+set y [bus tail -$lane [seq 1 $nf 2] [edge tail left] [edge tail right]]
+tie tail left $y
+tie tail right $y
+set y_aid_tail [bus tail $lane [strips_between $tail_row tail 0]]
+vwire m1 [strip tail [strips_between $tail_row diode 0]] $y_tail [pady tail top] 0.23
+
+# pair, its source bus between the drain buses and down to the tail by m3 on the axis
+set nf [geo aid nf]
+set lane 0.42
+set x_cross [expr {[geo aid ringx] + 0.6}]
+set y [bus aid 0 [seq 0 $nf 2]]
+via2 0 $y
+via2 0 $y_aid_tail
+vwire m3 0 $y_aid_tail $y
+set y_aid_drain(a) [bus aid $lane [strips_between $aid_row a 1] -$x_cross]
+set y_aid_drain(b) [bus aid -$lane [strips_between $aid_row b 1] $x_cross]
+
+# b's gates from drain_a, by m1 up to its wire and down to the m3 at -x_cross
+foreach side {top bottom} {
+    gates aid $side [lsearch -all $aid_row b]
+}
+vwire m1 0 [pady aid top] $y_drain(a) 0.3
+via1 0 $y_drain(a)
+set y [expr {[edge aid bottom] - 0.35}]
+vwire m1 0 $y [pady aid bottom] 0.3
+via1 0 $y
+hwire m2 -$x_cross 0 $y 0.26
+vwire m3 -$x_cross $y $y_drain(a)
+foreach y [list $y $y_aid_drain(a) $y_drain(a)] {
+    via2 -$x_cross $y
+}
+
+# a's gates from drain_b, each contact on its own bar, joined in m2 out to the m3 at x_cross
+set a_fingers [lsearch -all $aid_row a]
+foreach i $a_fingers {
+    set side [expr {$i % 2 ? "top" : "bottom"}]
+    gates aid $side [list $i]
+    via1 [finger aid $i] [pady aid $side]
+}
+foreach side {top bottom} parity {1 0} {
+    set xs [lmap i $a_fingers {expr {$i % 2 == $parity ? [finger aid $i] : [continue]}}]
+    hwire m2 [tcl::mathfunc::min {*}$xs] $x_cross [pady aid $side] 0.26
+    via2 $x_cross [pady aid $side]
+}
+vwire m3 $x_cross [pady aid bottom] $y_drain(b)
+via2 $x_cross $y_aid_drain(b)
+via2 $x_cross $y_drain(b)
+
+# aid bias resistor, one snake beside the pmos mirror with its far end on vdd and its near end
+# taken up to the diode in m3. magic extracts the snake at 4.16 less than its segments add up to
+# and 0.13 more for each bend, so the segments are drawn long enough to extract at l.
+set segments [dict get $bias_resistor segments]
+set width [dict get $bias_resistor w]
+set segment [on_grid [expr {([dict get $bias_resistor l] + 4.16 - 0.13 * ($segments - 1)) / $segments}]]
+set cell [generated sky130_fd_pr__res_high_po_0p35 [list l $segment w $width nx $segments snake 1]]
+set end_x [expr {($segments - 1) * ($width + 0.48) / 2.0}]
+set end_y [expr {$segment / 2.0 - 1.08}]
+set ring_x [expr {$end_x + $width / 2.0 + 0.565}]
+set ring_y [expr {$segment / 2.0 + 0.565}]
+set x_res [expr {[edge pmirror right] + 1.8 + $ring_x}]
+set y_res $y_pmirror
+place $cell $x_res $y_res 1
+set x [expr {$x_res + $end_x}]
+set y [expr {$y_res - $end_y}]
+mcon $x $y
+via1 $x $y v
+vwire m2 $x $y $y_vdd_low 0.26
+set x_bias [expr {$x_res - $end_x}]
+set y [expr {$y_res + $end_y}]
+mcon $x_bias $y
+via1 $x_bias $y v
+via2 $x_bias $y v
+vwire m3 $x_bias $y [pady tail top]
+gates tail top [seq 0 [expr {[geo tail nf] - 1}]] $x_bias
+via1 $x_bias [pady tail top]
+via2 $x_bias [pady tail top]
+set y [expr {$y_res - $ring_y}]
+mcon $x_res $y
+via1 $x_res $y v
+vwire m2 $x_res [lindex $vss_ties 0] $y 0.26
 
 # loads mirrored over the drivers, the enable clamp between them
 put load_a -$xd $y_load
