@@ -6,8 +6,8 @@ set pmirror_row {diode out out diode}
 set nmirror {w 30 l 1 nf 6}
 set nmirror_row {a b diode b diode a diode a b}
 set driver {w 40 l 0.15 nf 8}
-set load {w 13 l 0.15 nf 8}
-set switch {w 20 l 0.15 nf 4}
+set load {w 16 l 0.15 nf 8 odd top even bottom}
+set switch {w 20 l 0.15 nf 4 odd middle even bottom}
 set clamp {w 2 l 0.15 nf 1}
 set short {w 4 l 0.15 nf 1}
 set aid_unit {w 1.5 l 0.15}
@@ -15,6 +15,8 @@ set aid_row {a a b b b b a a}
 set tail_unit {w 1 l 1}
 set tail_row {tail tail tail diode diode tail tail tail}
 set bias_resistor {l 240 w 0.35 segments 17}
+set top_diode {w 2 l 1 nf 1}
+set top_resistor {l 40 w 0.35}
 
 # timing capacitors in equal square units
 set mim_unit 5
@@ -99,7 +101,7 @@ proc pin {net layer x y} {
 
 # a cell from one of the kit's generators, made once for each size
 proc generated {model params} {
-    set cell [string map {. p - m} [join [list $model {*}$params] _]]
+    set cell [string map {. p - m + p} [join [list $model {*}$params] _]]
     if {[cellname list exists $cell] eq 0} {
         load $cell -silent
         box values 0 0 0 0
@@ -118,7 +120,9 @@ proc place {cell x y {flip 0}} {
     }
 }
 
-# a transistor and where its generator puts the strips, gate contacts and guard ring
+# a transistor and where its generator puts the strips, gate contacts and guard ring. odd and
+# even in the size keep the first metal of those strips to one contact at the top, bottom or
+# middle, which takes most of the strip's coupling to its neighbours and the gates away.
 proc mos {name model size} {
     global geometry
     set nf [dict get $size nf]
@@ -128,7 +132,16 @@ proc mos {name model size} {
     set pitch [expr {2 * $half - 0.29}]
     set pfet [string match *pfet* $model]
     set poly [expr {$pfet ? 0.32 : 0.275}]
-    dict set geometry $name [dict create cell [generated $model [list w $w l $l nf $nf]] nf $nf w $w pitch $pitch \
+    set params [list w $w l $l nf $nf]
+    set contacts {}
+    foreach {parity option} {even viadrn odd viasrc} {
+        if {[dict exists $size $parity]} {
+            set place [dict get $size $parity]
+            lappend params $option [dict get {top -1 bottom +1 middle 1} $place]
+            dict set contacts $parity [dict get [dict create top [expr {$w / 2.0 - 0.23}] bottom [expr {0.23 - $w / 2.0}] middle 0] $place]
+        }
+    }
+    dict set geometry $name [dict create cell [generated $model $params] contacts $contacts nf $nf w $w pitch $pitch \
         pad [expr {$w / 2.0 + $poly}] padw [expr {max(0.29, $l - 0.04)}] alternate [expr {$nf > 1 && $l < 0.26}] \
         ringx [expr {(($nf - 1) * $pitch + 2 * $half + 0.85) / 2.0}] ringy [expr {($w + 2 * $poly + 1.02) / 2.0}] \
         well [expr {$pfet ? 0.265 : 0.21}] lane [expr {$w < 1 ? $w / 2.0 - 0.13 : $w / 4.0}] \
@@ -146,6 +159,11 @@ proc put {name x y {flip 0}} {
 proc geo {name key} {
     global geometry
     dict get $geometry $name $key
+}
+
+# height above the centre of the one contact on the strips of a parity
+proc contact {name parity} {
+    dict get [geo $name contacts] $parity
 }
 
 proc strip {name k} {
@@ -318,8 +336,8 @@ mos pair sky130_fd_pr__nfet_01v8 [dict create w [expr {[dict get $pair_unit w] *
     l [dict get $pair_unit l] nf [llength $pair_row]]
 mos pmirror sky130_fd_pr__pfet_01v8_lvt [mirror_size $pmirror $pmirror_row {diode out}]
 mos nmirror sky130_fd_pr__nfet_01v8 [mirror_size $nmirror $nmirror_row {a b diode}]
-mos driver_a sky130_fd_pr__nfet_01v8_lvt $driver
-mos driver_b sky130_fd_pr__nfet_01v8_lvt $driver
+mos driver_a sky130_fd_pr__nfet_01v8_lvt [dict merge $driver {odd top even bottom}]
+mos driver_b sky130_fd_pr__nfet_01v8_lvt [dict merge $driver {odd bottom even top}]
 mos load_a sky130_fd_pr__pfet_01v8 $load
 mos load_b sky130_fd_pr__pfet_01v8 $load
 mos switch_a sky130_fd_pr__nfet_01v8_lvt $switch
@@ -328,6 +346,7 @@ mos clamp sky130_fd_pr__pfet_01v8 $clamp
 mos short sky130_fd_pr__pfet_01v8 $short
 mos aid sky130_fd_pr__nfet_01v8_lvt [row_size $aid_unit $aid_row]
 mos tail sky130_fd_pr__nfet_01v8 [row_size $tail_unit $tail_row]
+mos top_diode sky130_fd_pr__pfet_01v8 $top_diode
 
 # three buses cross the aid's short strips, which leaves room only for vias reaching sideways
 dict set geometry aid reach h
@@ -357,7 +376,7 @@ set y_load [expr {$y_driver + $dnwell + 0.4 + [reach load_a]}]
 set load_reach [expr {max([reach load_a], [reach clamp])}]
 set switch_reach [expr {max([reach switch_a], [reach short])}]
 set y_switch [expr {$y_load + $load_reach + $gap + $switch_reach}]
-set y_fast [expr {$y_switch + $switch_reach + $gap + 1.5}]
+set y_fast [expr {$y_switch + $switch_reach + $gap + 1.125}]
 
 # square-law pair, an abba row with a dummy at each end
 put pair 0 $y_pair
@@ -432,22 +451,19 @@ vwire m3 $x_ndrain $y_out $y_diode
 via2 -$x_sink $y_sink(a)
 via2 $x_sink $y_sink(b)
 
-# drivers, each in its own p-well in deep n-well with the body on its source. driver b's drain
-# bus sits lower, so that the two cross-coupling wires pass each other between the wells.
+# drivers, each in its own p-well in deep n-well with the body on its source. driver a's drains
+# are contacted at the top and driver b's at the bottom, so that the two cross-coupling wires
+# cross the axis 4.5 apart with the regeneration aid and a vss shield between them.
 put driver_a -$xd $y_driver
 put driver_b $xd $y_driver 1
 foreach side {a b} sign {-1 1} {
     set name driver_$side
-    set lane [geo $name lane]
     set outer [expr {$sign < 0 ? "left" : "right"}]
-    set inner [expr {$sign < 0 ? "right" : "left"}]
     set nf [geo $name nf]
-    set y [bus $name -$lane [seq 0 $nf 2] [expr {$sign * $x_sink}] [edge $name $inner]]
+    set y [bus $name [contact $name even] [seq 0 $nf 2] [expr {$sign * $x_sink}]]
     tie $name $outer $y
-    tie $name $inner $y
     via2 [expr {$sign * $x_sink}] $y
-    set dy [expr {$side eq "a" ? $lane : $lane - 0.7}]
-    set y_drain($side) [bus $name $dy [seq 1 $nf 2] [expr {$sign * $x_drain}] [expr {-$sign * $x_gate}]]
+    set y_drain($side) [bus $name [contact $name odd] [seq 1 $nf 2] [expr {$sign * $x_drain}] [expr {-$sign * $x_gate}]]
     via2 [expr {$sign * $x_drain}] $y_drain($side)
     gate_join $name [expr {$sign * $x_gate}]
     via1 [expr {-$sign * $x_gate}] $y_drain($side)
@@ -462,14 +478,14 @@ foreach side {a b} sign {-1 1} {
     via2 [expr {$sign * $x_vdd}] $y
 }
 
-# regeneration aid on the axis, the cross-coupled pair over its tail and bias diode. the rings
-# are joined in li down to the nmos mirror's, which is tied to vss.
+# regeneration aid on the axis between the drain wires, the cross-coupled pair over its tail and
+# bias diode. the rings are joined in li down to the nmos mirror's, which is tied to vss.
 set y_tail [expr {$y_nmirror + [geo nmirror ringy] + 1.0 + [geo tail ringy]}]
-set y_aid [expr {$y_tail + [geo tail ringy] + 0.9 + [geo aid ringy]}]
+set y_aid $y_driver
 put tail 0 $y_tail
 put aid 0 $y_aid
-if {$y_drain(b) - [pady aid top] < 0.42} {
-    error "the aid pair's top gate wire runs into driver b's drain wire"
+if {[edge aid bottom] - $y_drain(b) < 0.6 || $y_drain(a) - [pady aid top] < 0.6} {
+    error "the aid pair runs into the drain wires"
 }
 foreach sign {-1 1} {
     set x [expr {$sign * ([geo tail ringx] - 1.0)}]
@@ -495,39 +511,45 @@ set y [bus aid 0 [seq 0 $nf 2]]
 via2 0 $y
 via2 0 $y_aid_tail
 vwire m3 0 $y_aid_tail $y
-set y_aid_drain(a) [bus aid $lane [strips_between $aid_row a 1] -$x_cross]
+set y_aid_drain(a) [bus aid $lane [strips_between $aid_row a 1]]
 set y_aid_drain(b) [bus aid -$lane [strips_between $aid_row b 1] $x_cross]
 
-# b's gates from drain_a, by m1 up to its wire and down to the m3 at -x_cross
-foreach side {top bottom} {
-    gates aid $side [lsearch -all $aid_row b]
-}
-vwire m1 0 [pady aid top] $y_drain(a) 0.3
-via1 0 $y_drain(a)
-set y [expr {[edge aid bottom] - 0.35}]
-vwire m1 0 $y [pady aid bottom] 0.3
-via1 0 $y
-hwire m2 -$x_cross 0 $y 0.26
-vwire m3 -$x_cross $y $y_drain(a)
-foreach y [list $y $y_aid_drain(a) $y_drain(a)] {
-    via2 -$x_cross $y
+# b's gates and a's drains from drain_a above, the top bar by m1 and the rest by m3
+set b_fingers [lsearch -all $aid_row b]
+set top [lmap i $b_fingers {expr {$i % 2 ? [finger aid $i] : [continue]}}]
+set x_top [expr {([tcl::mathfunc::min {*}$top] + [tcl::mathfunc::max {*}$top]) / 2.0}]
+set x_up [expr {[tcl::mathfunc::min {*}[lmap i $b_fingers {finger aid $i}]] - 0.13}]
+gates aid top $b_fingers
+gates aid bottom $b_fingers $x_up
+vwire m1 $x_top [pady aid top] $y_drain(a) 0.3
+via1 $x_top $y_drain(a)
+via1 $x_up [pady aid bottom]
+vwire m3 $x_up [pady aid bottom] $y_drain(a) 0.3
+foreach y [list [pady aid bottom] $y_aid_drain(a) $y_drain(a)] {
+    via2 $x_up $y
 }
 
-# a's gates from drain_b, each contact on its own bar, joined in m2 out to the m3 at x_cross
-set a_fingers [lsearch -all $aid_row a]
-foreach i $a_fingers {
+# a's gates and b's drains from drain_b below, each a contact on its own bar and out in m2
+# to the m3 on its side of the ring
+foreach i [lsearch -all $aid_row a] {
     set side [expr {$i % 2 ? "top" : "bottom"}]
+    set x [expr {[finger aid $i] < 0 ? -$x_cross : $x_cross}]
     gates aid $side [list $i]
     via1 [finger aid $i] [pady aid $side]
+    hwire m2 [finger aid $i] $x [pady aid $side] 0.26
+    via2 $x [pady aid $side]
 }
-foreach side {top bottom} parity {1 0} {
-    set xs [lmap i $a_fingers {expr {$i % 2 == $parity ? [finger aid $i] : [continue]}}]
-    hwire m2 [tcl::mathfunc::min {*}$xs] $x_cross [pady aid $side] 0.26
-    via2 $x_cross [pady aid $side]
+foreach x [list -$x_cross $x_cross] {
+    vwire m3 $x $y_drain(b) [pady aid top]
+    via2 $x $y_drain(b)
 }
-vwire m3 $x_cross [pady aid bottom] $y_drain(b)
 via2 $x_cross $y_aid_drain(b)
-via2 $x_cross $y_drain(b)
+
+# vss shield between the drain wires, from the drivers' gate wires to the aid's ring
+foreach side {left right} sign {-1 1} {
+    hwire m2 [expr {$sign * ($x_gate - 0.45)}] [edge aid $side] $y_driver 0.26
+    tie aid $side $y_driver
+}
 
 # aid bias resistor, one snake beside the pmos mirror with its far end on vdd and its near end
 # taken up to the diode in m3. magic extracts the snake at 4.16 less than its segments add up to
@@ -568,15 +590,15 @@ put load_b $xd $y_load 1
 put clamp 0 $y_load
 foreach side {a b} sign {-1 1} {
     set name load_$side
-    set lane [geo $name lane]
     set outer [expr {$sign < 0 ? "left" : "right"}]
     set nf [geo $name nf]
     set x_diode [expr {$sign * ($xd - [geo $name ringx] - 0.6)}]
-    set y [bus $name -$lane [seq 0 $nf 2] [expr {$sign * $x_vdd}] {*}[expr {$side eq "a" ? [strip clamp 0] : ""}]]
+    set y [bus $name [contact $name even] [seq 0 $nf 2] [expr {$sign * $x_vdd}] {*}[expr {$side eq "a" ? [strip clamp 0] : ""}]]
     set y_vdd_load($side) $y
     tie $name $outer $y
     via2 [expr {$sign * $x_vdd}] $y
-    set y [bus $name $lane [seq 1 $nf 2] [expr {$sign * $x_drain}] $x_diode {*}[expr {$side eq "b" ? [strip clamp 1] : ""}]]
+    set y [bus $name [contact $name odd] [seq 1 $nf 2] [expr {$sign * $x_drain}] $x_diode {*}[expr {$side eq "b" ? [strip clamp 1] : ""}]]
+    set y_drain_load($side) $y
     gate_join $name $x_diode
     via1 $x_diode $y
     via2 [expr {$sign * $x_drain}] $y
@@ -584,7 +606,7 @@ foreach side {a b} sign {-1 1} {
     pin drain_$side m3 [expr {$sign * $x_drain}] [expr {($y_drain($side) + $y) / 2.0}]
 }
 via1 [strip clamp 0] $y_vdd_load(a) v
-via1 [strip clamp 1] [expr {$y_load + [geo load_b lane]}] v
+via1 [strip clamp 1] $y_drain_load(b) v
 tie clamp left $y_vdd_load(a)
 gates clamp top {0} $x_en
 gates clamp bottom {0}
@@ -593,6 +615,33 @@ via2 $x_en [pady clamp top]
 vwire m3 -$x_vdd $y_vdd_low $y_vdd_load(a)
 vwire m3 $x_vdd $y_vdd_low $y_vdd_load(b)
 pin vdd m3 -$x_vdd $y_pmirror
+
+# second aid bias branch, a p diode beside load b into a straight resistor beside the snake. no
+# snake of 0.35 on the 5 nm grid extracts at 40, a straight one extracts at its drawn length.
+set length [dict get $top_resistor l]
+set width [dict get $top_resistor w]
+set x_branch [expr {$xd + [geo load_b ringx] + 0.6 + [geo top_diode ringx]}]
+put top_diode $x_branch $y_load
+set well [geo top_diode well]
+rect nwell [expr {$xd + [geo load_b ringx]}] [expr {[edge top_diode bottom] - $well}] [edge top_diode left] [expr {[edge top_diode top] + $well}]
+via1 [strip top_diode 0] $y_vdd_load(b) v
+tie top_diode right $y_vdd_load(b)
+set x_branch_res [expr {$x_res + $ring_x + 1.2 + $width / 2.0 + 0.565}]
+gates top_diode top {0} $x_branch_res
+vwire m1 [strip top_diode 1] $y_load [pady top_diode top] 0.23
+set y_branch_res [expr {[pady top_diode top] - $length / 2.0 - 1.0}]
+place [generated sky130_fd_pr__res_high_po_0p35 [list l $length w $width nx 1]] $x_branch_res $y_branch_res
+set y [expr {$y_branch_res - $length / 2.0 - 1.0}]
+via1 $x_branch_res $y v
+via2 $x_branch_res $y v
+set y_join [expr {([edge pmirror top] + [edge nmirror bottom]) / 2.0}]
+vwire m3 $x_branch_res $y $y_join
+via2 $x_branch_res $y_join
+hwire m2 $x_bias $x_branch_res $y_join 0.26
+via2 $x_bias $y_join
+set x [expr {$x_branch_res - $width / 2.0 - 0.565}]
+mcon $x [lindex $vss_ties 1]
+via1 $x [lindex $vss_ties 1]
 
 # range switches to c_slow, the capacitor short between them
 put switch_a -$xd $y_switch
@@ -603,18 +652,18 @@ foreach side {a b} sign {-1 1} {
     set lane [geo $name lane]
     set outer [expr {$sign < 0 ? "left" : "right"}]
     set nf [geo $name nf]
-    set y [bus $name $lane [seq 1 $nf 2] [expr {$sign * $x_sink}] [strip short [expr {$side eq "a" ? 0 : 1}]]]
+    set y [bus $name [contact $name odd] [seq 1 $nf 2] [expr {$sign * $x_sink}] [strip short [expr {$side eq "a" ? 0 : 1}]]]
     via1 [strip short [expr {$side eq "a" ? 0 : 1}]] $y v
     via2 [expr {$sign * $x_sink}] $y
-    set y_slow($side) [bus $name -$lane [seq 0 $nf 2] [expr {$sign * $x_slow}]]
+    set y_slow($side) [bus $name [contact $name even] [seq 0 $nf 2] [expr {$sign * $x_slow}]]
     via2 [expr {$sign * $x_slow}] $y_slow($side)
     set x_join($side) [expr {$sign * ($xd - [geo $name ringx] - 0.6)}]
     gate_join $name $x_join($side)
     via1 $x_join($side) [expr {$y_switch - $lane}]
-    tie $name $outer $y_switch
-    hwire m2 [edge $name $outer] [expr {$sign * $x_ring}] $y_switch 0.26
+    tie $name $outer [expr {$y_switch + $lane}]
+    hwire m2 [edge $name $outer] [expr {$sign * $x_ring}] [expr {$y_switch + $lane}] 0.26
 }
-lappend vss_ties $y_switch
+lappend vss_ties [expr {$y_switch + [geo switch_a lane]}]
 hwire m2 $x_join(a) $x_join(b) [expr {$y_switch - [geo switch_a lane]}] 0.26
 pin slow m2 0 [expr {$y_switch - [geo switch_a lane]}]
 tie short bottom 0
