@@ -122,7 +122,8 @@ proc place {cell x y {flip 0}} {
 
 # a transistor and where its generator puts the strips, gate contacts and guard ring. odd and
 # even in the size keep the first metal of those strips to one contact at the top, bottom or
-# middle, which takes most of the strip's coupling to its neighbours and the gates away.
+# middle, or to a share of the strip from its top or bottom, which takes most of the strip's
+# coupling to its neighbours and the gates away.
 proc mos {name model size} {
     global geometry
     set nf [dict get $size nf]
@@ -136,8 +137,8 @@ proc mos {name model size} {
     set contacts {}
     foreach {parity option} {even viadrn odd viasrc} {
         if {[dict exists $size $parity]} {
-            set place [dict get $size $parity]
-            lappend params $option [dict get {top -1 bottom +1 middle 1} $place]
+            lassign [dict get $size $parity] place share
+            lappend params $option [dict get {top - bottom + middle ""} $place][expr {$share eq "" ? 1 : $share}]
             dict set contacts $parity [dict get [dict create top [expr {$w / 2.0 - 0.23}] bottom [expr {0.23 - $w / 2.0}] middle 0] $place]
         }
     }
@@ -335,7 +336,7 @@ if {[dict get $pair_unit w] < 0.66} {
 mos pair sky130_fd_pr__nfet_01v8 [dict create w [expr {[dict get $pair_unit w] * [llength $pair_row]}] \
     l [dict get $pair_unit l] nf [llength $pair_row]]
 mos pmirror sky130_fd_pr__pfet_01v8_lvt [mirror_size $pmirror $pmirror_row {diode out}]
-mos nmirror sky130_fd_pr__nfet_01v8 [mirror_size $nmirror $nmirror_row {a b diode}]
+mos nmirror sky130_fd_pr__nfet_01v8 [dict merge [mirror_size $nmirror $nmirror_row {a b diode}] {odd {top 35} even bottom}]
 mos driver_a sky130_fd_pr__nfet_01v8_lvt [dict merge $driver {odd top even bottom}]
 mos driver_b sky130_fd_pr__nfet_01v8_lvt [dict merge $driver {odd bottom even top}]
 mos load_a sky130_fd_pr__pfet_01v8 $load
@@ -433,18 +434,16 @@ vwire m3 $x_pdrain $y_pdrain $y_diode
 # nmos mirror, the diode's units between the sinks'
 put nmirror 0 $y_nmirror
 set nf [geo nmirror nf]
-set lane [expr {0.12 * [geo nmirror w]}]
-set y_vss [bus nmirror [expr {-3 * $lane}] [seq 0 $nf 2] -$x_ring $x_ring]
+set top [contact nmirror odd]
+set y_vss [bus nmirror [contact nmirror even] [seq 0 $nf 2] -$x_ring $x_ring]
 lappend vss_ties $y_vss
-set y_sink(a) [bus nmirror -$lane [drains $nmirror_row a] -$x_sink]
-set y_sink(b) [bus nmirror $lane [drains $nmirror_row b] $x_sink]
-set y_diode [bus nmirror [expr {3 * $lane}] [drains $nmirror_row diode] $x_ndrain]
+set y_sink(a) [bus nmirror [expr {$top - 1.2}] [drains $nmirror_row a] -$x_sink]
+set y_diode [bus nmirror [expr {$top - 0.6}] [drains $nmirror_row diode] $x_ndrain]
+set y_sink(b) [bus nmirror $top [drains $nmirror_row b] $x_sink]
 tie nmirror left $y_vss
 tie nmirror right $y_vss
 gates nmirror top [seq 0 [expr {$nf - 1}]]
-set x [strip nmirror [lindex [drains $nmirror_row diode] 0]]
-via1 $x [pady nmirror top]
-vwire m2 $x $y_diode [pady nmirror top] 0.26
+vwire m1 [strip nmirror [lindex [drains $nmirror_row diode] 0]] $y_diode [pady nmirror top] 0.23
 via2 $x_ndrain $y_out
 via2 $x_ndrain $y_diode
 vwire m3 $x_ndrain $y_out $y_diode
