@@ -615,8 +615,9 @@ vwire m3 -$x_vdd $y_vdd_low $y_vdd_load(a)
 vwire m3 $x_vdd $y_vdd_low $y_vdd_load(b)
 pin vdd m3 -$x_vdd $y_pmirror
 
-# second aid bias branch, a p diode beside load b into a straight resistor beside the snake. no
-# snake of 0.35 on the 5 nm grid extracts at 40, a straight one extracts at its drawn length.
+# second aid bias branch, a p diode beside load b into a straight resistor beside the snake.
+# magic extracts a straight resistor at its drawn length, while no snake on the 5 nm grid
+# extracts at exactly 40.
 set length [dict get $top_resistor l]
 set width [dict get $top_resistor w]
 set x_branch [expr {$xd + [geo load_b ringx] + 0.6 + [geo top_diode ringx]}]
