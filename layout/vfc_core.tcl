@@ -122,8 +122,8 @@ proc place {cell x y {flip 0}} {
 
 # a transistor and where its generator puts the strips, gate contacts and guard ring. odd and
 # even in the size keep the first metal of those strips to one contact at the top, bottom or
-# middle, or to a share of the strip from its top or bottom, which takes most of the strip's
-# coupling to its neighbours and the gates away.
+# middle, or to a share of the strip from its top or bottom, which takes most of the coupling
+# between neighbouring strips away.
 proc mos {name model size} {
     global geometry
     set nf [dict get $size nf]
