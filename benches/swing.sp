@@ -24,11 +24,11 @@ xdut vdd 0 sink_a sink_b slow en drain_a drain_b vfc_multivibrator
 * the output stage as the drain load, and the wiring of the drawn core
 xoutput vdd 0 drain_a drain_b en fout vfc_output
 cload fout 0 100f
-cwire_a drain_a 0 21f
-cwire_b drain_b 0 21f
-cwire_drains drain_a drain_b 1f
-cwire_sink_a sink_a 0 37f
-cwire_sink_b sink_b 0 37f
+cwire_a drain_a 0 17f
+cwire_b drain_b 0 17f
+cwire_drains drain_a drain_b 3f
+cwire_sink_a sink_a 0 29f
+cwire_sink_b sink_b 0 29f
 cwire_sinks sink_a sink_b 7f
 
 * shifter and pair at full-scale input, with their sinks held where the multivibrator puts them

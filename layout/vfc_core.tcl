@@ -14,7 +14,7 @@ set aid_unit {w 1.5 l 0.15}
 set aid_row {a a b b b b a a}
 set tail_unit {w 1 l 1}
 set tail_row {tail tail tail diode diode tail tail tail}
-set bias_resistor {l 240 w 0.35 segments 17}
+set bias_resistor {l 180 w 0.35 segments 17}
 set top_diode {w 2 l 1 nf 1}
 set top_resistor {l 40 w 0.35}
 
