@@ -104,8 +104,8 @@ The runs below are from the swing bench (schematic, fast range at the pair's cur
      -
      - 161 MHz at ss_hot
    * - loads 16 um, pair units 0.75/4, 5 um units, second aid bias branch (the design)
-     - 0.030 V
+     - 0.030 V on the bench; on the extracted core the fast range stops at 90 and 100% of the span
      - 8.00%
-     - runs at every current at every corner, 160 MHz at ss_hot
+     - runs at every current at every corner on the bench, 160 MHz at ss_hot
 
 A lower Is helps the ss_cold top only in proportion to ss_hot's full scale, because Is at ss_cold is 1.87 times Is at ss_hot at every input (bench bias). No attempt met both the ss_cold rows and the 80 MHz of ss_hot.
