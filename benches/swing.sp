@@ -9,9 +9,9 @@ vsupply vdd 0 {vdd}
 
 * sinks, mirrored from the reference current
 iref vdd mirror 40u
-xdiode mirror mirror 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xsink_a sink_a mirror 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xsink_b sink_b mirror 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xdiode mirror mirror 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xsink_a sink_a mirror 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xsink_b sink_b mirror 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * enable and range
 venable enable_source 0 pwl(0 0 2n 0 3n {vdd})

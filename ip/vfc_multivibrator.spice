@@ -14,61 +14,63 @@ xdriver_a drain_a drain_b sink_a sink_a sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 
 xdriver_b drain_b drain_a sink_b sink_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * timing capacitors
-* four 5 um units of c_fast set the full-scale core near 160 MHz at ss_hot. 4.8 um units stop
-* the core at mid-scale at ff_hot, where the sources couple too weakly for the aid to regenerate.
+* four 5.3 um units of c_fast. the capacitor must outweigh the drain capacitance for the core to
+* regenerate, which 5 um units no longer did at the ss_cold top, where the sinks are in triode,
+* nor at mid-scale at ff_hot with less aid. more costs full scale at ss_hot.
 * two units each way round, so that sink_a and sink_b each have two top and two bottom plates
-xfast1 sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xfast2 sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xfast3 sink_b sink_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xfast4 sink_b sink_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xfast1 sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xfast2 sink_a sink_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xfast3 sink_b sink_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xfast4 sink_b sink_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 * switches
 * lvt, because at ff_hot the sources sit near 0.9 v and an nfet_01v8 gate at 1.62 v barely
 * turns on, which left the slow range running at 2.4 times a tenth of the fast one
 xswitch_a sink_a slow slow_a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xswitch_b sink_b slow slow_b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * c_slow sized from the simulated gain ratios, not from the capacitor ratio
-* 41 units of c_fast's size, 21 and 20 each way round
-xslow1 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow2 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow3 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow4 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow5 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow6 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow7 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow8 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow9 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow10 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow11 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow12 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow13 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow14 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow15 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow16 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow17 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow18 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow19 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow20 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow21 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow22 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow23 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow24 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow25 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow26 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow27 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow28 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow29 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow30 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow31 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow32 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow33 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow34 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow35 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow36 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow37 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow38 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow39 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow40 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow41 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 42 units of c_fast's size, 21 each way round
+xslow1 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow2 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow3 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow4 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow5 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow6 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow7 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow8 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow9 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow10 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow11 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow12 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow13 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow14 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow15 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow16 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow17 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow18 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow19 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow20 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow21 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow22 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow23 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow24 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow25 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow26 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow27 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow28 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow29 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow30 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow31 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow32 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow33 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow34 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow35 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow36 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow37 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow38 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow39 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow40 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow41 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xslow42 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
 * enable clamp
 * while en is low, drain_b is held at vdd so that driver a conducts, and the capacitor is shorted,
@@ -79,8 +81,8 @@ xshort sink_a en sink_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * regeneration aid
 * a cross-coupled pair with a fixed tail, which is not degenerated by the timing capacitor
 * and keeps the loop gain above one at ff_hot, where the loads are in weak inversion.
-* 6 um at about 22 uA of tail runs every current at ff_hot on the extracted core, where 17 uA
-* let mid-scale decay. 4 um does not run there at all.
+* 6 um at about 15 uA of tail at ff_hot runs every current there on the extracted core with the
+* 5.3 um capacitor units. more tail costs full scale at ss_hot, and 4 um does not run at all.
 xaid_a drain_a drain_b aid_tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xaid_b drain_b drain_a aid_tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xaid_tail aid_tail aid_bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -89,7 +91,7 @@ xaid_tail aid_tail aid_bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1
 * resistors into a diode, which need no start-up, 1:3 into the tail. the second branch
 * conducts only where the thresholds are low, about 3 uA of tail at ff_hot and 2 uA at ss_hot.
 xaid_diode aid_bias aid_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xaid_res vdd aid_bias vss sky130_fd_pr__res_high_po_0p35 l=180
+xaid_res vdd aid_bias vss sky130_fd_pr__res_high_po_0p35 l=260
 xaid_pdiode aid_top aid_top vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xaid_res_top aid_top aid_bias vss sky130_fd_pr__res_high_po_0p35 l=40
 

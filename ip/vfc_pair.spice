@@ -18,9 +18,10 @@ xpdiode pdrain pdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 a
 xpout ndrain pdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * nmos mirror
-* w/l=30 gives 0.09 v of vdsat at full scale, ss_cold. wider buys little
-* because the sinks sit in moderate inversion, and adds drain capacitance.
-xndiode ndrain ndrain vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xsink_a sink_a ndrain vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xsink_b sink_b ndrain vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* w/l=60, because at the ss_cold top the sinks end each ramp in triode, and the
+* wider sink keeps the core regenerating there. the drain capacitance it adds on the
+* sources slows the full scale by about 1%.
+xndiode ndrain ndrain vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xsink_a sink_a ndrain vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xsink_b sink_b ndrain vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 .ends

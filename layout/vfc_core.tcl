@@ -3,7 +3,7 @@ set pair_unit {w 0.75 l 4}
 set pair_row {dummy a b b a dummy}
 set pmirror {w 60 l 1 nf 4}
 set pmirror_row {diode out out diode}
-set nmirror {w 30 l 1 nf 6}
+set nmirror {w 60 l 1 nf 6}
 set nmirror_row {a b diode b diode a diode a b}
 set driver {w 40 l 0.15 nf 8}
 set load {w 16 l 0.15 nf 8 odd top even bottom}
@@ -14,15 +14,15 @@ set aid_unit {w 1.5 l 0.15}
 set aid_row {a a b b b b a a}
 set tail_unit {w 1 l 1}
 set tail_row {tail tail tail diode diode tail tail tail}
-set bias_resistor {l 180 w 0.35 segments 17}
+set bias_resistor {l 260 w 0.35 segments 17}
 set top_diode {w 2 l 1 nf 1}
 set top_resistor {l 40 w 0.35}
 
 # timing capacitors in equal square units
-set mim_unit 5
+set mim_unit 5.3
 set fast_units 4
 set fast_rows 2
-set slow_units 41
+set slow_units 42
 set slow_rows 7
 
 # the extraction counts m4 over a mim as m4 to m3 coupling on top of the mim itself, so each

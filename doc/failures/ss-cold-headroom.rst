@@ -103,8 +103,8 @@ The runs below are from the swing bench (schematic, fast range at the pair's cur
      - latches at full scale
      -
      - 161 MHz at ss_hot
-   * - loads 16 um, pair units 0.75/4, 5 um units, second aid bias branch (the design)
-     - 0.030 V on the bench; on the extracted core the fast range stops at 90 and 100% of the span
+   * - loads 16 um, pair units 0.75/4, 5 um units, second aid bias branch
+     - 0.030 V on the bench; on the extracted core the fast range stops at 90 and 100% of the span (note "Fast range stopping at the ss_cold top")
      - 8.00%
      - runs at every current at every corner on the bench, 160 MHz at ss_hot
 
