@@ -79,7 +79,9 @@ foreach ua $points $span_points
     set label = is$ua
   end
   let current = $ua * 1e-6
-  let guess = 1 / (100e6 * sqrt($ua / 40))
+  * the window is set from the frequency that the low currents reach in weak inversion,
+  * which falls faster than the square root
+  let guess = 1 / (100e6 * ($ua / 40) ^ 0.75)
   let tstop = 3n + 24 * guess
   let tmax = guess / 400
   alter iref dc = $&current

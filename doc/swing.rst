@@ -190,3 +190,42 @@ drivers           nfet_01v8_lvt, 40/0.15, nf 8   lower Vgs at ss_cold, ratio of 
 C_fast            cap_mim_m3_1, 11 x 11 um       smaller couples the sources too weakly at ff_cold
 C_slow            cap_mim_m3_1, 35.6 x 35.6 um   gain ratio between ss_cold and ss_hot
 ================= ============================== =======================================================
+
+Sizes of the drawn core
+-----------------------
+
+The core was later re-sized for the regeneration aid, for the ss_cold top and for the wiring of
+its layout (doc/design_review.rst and the notes in doc/failures/). The bench now mirrors the
+reference into sinks of 60/1, loads each drain with the real vfc_output, adds the wiring of the
+drawn core as capacitors (17 fF from each drain, 3 fF between the drains, 29 fF from each source,
+7 fF between the sources), and takes its figures from the twelfth to the seventeenth crossing.
+
+================= ================================ =====================================================
+Device            Size                             Reason
+================= ================================ =====================================================
+loads             pfet_01v8, W/L = 16/0.15, nf 8   full scale at ss_hot; 20 um stops ff_hot at mid-scale
+drivers           nfet_01v8_lvt, 40/0.15, nf 8     lower Vgs at ss_cold
+aid               nfet_01v8_lvt, 6/0.15, 6/1 tail  regeneration at the ff_hot bottom, about 16 uA of tail at tt
+C_fast            4 cap_mim_m3_1 units, 5.3 um     outweighs the drain capacitance at the ss_cold top
+C_slow            42 units of the same size        gain ratio between ss_hot and ff_cold
+sinks             nfet_01v8, 60/1, nf 6            a larger swing at the ss_cold top
+================= ================================ =====================================================
+
+Corner tt, from ``signoff sim signoff/vfc.toml swing --corner tt`` on these sizes (schematic):
+
+===== ======== ======== ======== ========= ========== ======== ========
+Is uA core MHz dV mV    drain mV drain mid source low C_eff fF delay ns
+===== ======== ======== ======== ========= ========== ======== ========
+4     22.2     122.7    204      1.17      0.62       271      11.69
+6     37.6     101.0    177      1.15      0.60       285      7.40
+9     61.7     85.0     156      1.13      0.58       304      4.75
+13    93.0     77.0     145      1.11      0.55       317      3.24
+18    128.7    76.0     146      1.09      0.53       323      2.32
+25    173.2    79.8     153      1.08      0.49       320      1.69
+32    212.8    85.3     162      1.06      0.47       315      1.34
+40    253.4    92.3     175      1.05      0.45       310      1.08
+===== ======== ======== ======== ========= ========== ======== ========
+
+Over the pair's currents the bench's span error (the converter's linearity with an ideal mirror)
+is 0.20% at tt. The aid's fixed tail sets the drain swing at low currents, so dV falls to 76 mV at
+18 uA and then grows as about Is to the power 0.25. The delay times Is stays between 42 and 47 fC.

@@ -14,7 +14,7 @@ lassign $argv runs output
 
 set vin_min [figures::vin_min]
 
-set corners {tt 1.8 ss_cold 1.62 ss_hot 1.62 ff_cold 1.98}
+set corners {tt 1.8 ss_cold 1.62 ss_hot 1.62 ff_cold 1.98 ff_hot 1.62}
 set work [file join [file dirname $output] plots.work]
 file mkdir $work
 

@@ -2,7 +2,7 @@
 
 semitone-vfc is a voltage-to-frequency converter macro for SKY130. It turns an analog input of 0.5 V span into a pulse rate that reaches 80 MHz or more at full scale on its fast range, with a second range ten times slower, and a gated counter in SystemVerilog turns that rate into a code. It serves chips that digitise slow sensor and supply voltages through a counter.
 
-The converter is a square-law linearised relaxation oscillator after the v.c.o. of "Integrated voltage-controlled oscillator circuit using single-channel m.o.s. technology" (S. Can and C.A.T. Salama, IEE Journal on Electronic Circuits and Systems, 1978, equations 5 to 9). A matched nfet_01v8 pair in saturation sets the charging current Is of a source-coupled multivibrator, and Is is square-law in the pair's overdrive. In the article's analysis the multivibrator swings its timing capacitor by an amount that grows with the square root of Is, so that the frequency grows with the square root of Is and becomes linear in the input. The loads of this design are not in strong inversion over the whole span, and the measured swing does not follow that law. On the swing bench at tt (`make swing`, schematic, with the wiring of the drawn core added as capacitors) the swing across the capacitor falls from 118 mV at 4 uA to 69 mV at 18 uA, where the regeneration aid's fixed tail sets most of the drain swing, and then grows only as about Is to the power 0.25, to 85 mV at 40 uA. The frequency therefore grows faster than the square root of Is over the lower part of the span. The switching delay, about 40 fC divided by Is at tt, bends the top of the span the other way, and the converter's linearity comes from the balance of the two.
+The converter is a square-law linearised relaxation oscillator after the v.c.o. of "Integrated voltage-controlled oscillator circuit using single-channel m.o.s. technology" (S. Can and C.A.T. Salama, IEE Journal on Electronic Circuits and Systems, 1978, equations 5 to 9). A matched nfet_01v8 pair in saturation sets the charging current Is of a source-coupled multivibrator, and Is is square-law in the pair's overdrive. In the article's analysis the multivibrator swings its timing capacitor by an amount that grows with the square root of Is, so that the frequency grows with the square root of Is and becomes linear in the input. The loads of this design are not in strong inversion over the whole span, and the measured swing does not follow that law. On the swing bench at tt (`make swing`, schematic, with the wiring of the drawn core added as capacitors) the swing across the capacitor falls from 123 mV at 4 uA to 76 mV at 18 uA, where the regeneration aid's fixed tail sets most of the drain swing, and then grows only as about Is to the power 0.25, to 92 mV at 40 uA. The frequency therefore grows faster than the square root of Is over the lower part of the span. The switching delay, 42 to 47 fC divided by Is at tt (11.7 ns at 4 uA, 1.08 ns at 40 uA), bends the top of the span the other way, and the converter's linearity comes from the balance of the two. The shifter's overdrive rises with temperature, so the pair current at the top of the span is 1.53 times higher at ss_cold than at ss_hot (bench bias), against 1.87 with the earlier shifter bias, which followed the mobility.
 
 ```
  vin ──► vfc_shifter ──vg──► ┌──────────────── vfc_core ─────────────────┐
@@ -43,24 +43,28 @@ vfc_counter (rtl/vfc_counter.sv) counts the rising edges of fout while a gate of
 
 ## Results
 
-The figures below are from one `signoff run signoff/vfc.toml` on the schematic (every block as transistors with junction areas and estimated wire loads, no layout), at the four corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). vin_min is 0.3 V.
+The figures below are from one `signoff run signoff/vfc.toml` of this design (signoff 1.6c), in which vfc_core is extracted from its drawn layout (build/layout/vfc_core.gds, with its wiring capacitance) and vfc_shifter and vfc_output are simulated from their schematics with junction areas and estimated wire loads. The counter row comes from `signoff sim signoff/vfc.toml cosim` on the same design, because that run was made without the counter built. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C) and ff_hot (ff, 1.62 V, 125 C, low R and C). vin_min is 0.15 V.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| good points, 5 inputs on each range | at least 10 | 10 | 10 | 10 | 10 | met |
-| fout at full scale, fast range | at least 80 MHz | 159.7 | 119.7 | 81.8 | 289.9 | met |
-| gain ratio, fast over slow | 8 to 12 | 9.65 | 6.98 | 11.36 | 8.40 | missed at ss_cold |
-| gain ratio under mismatch, 20 samples at tt | 8 to 12 | 9.60 to 9.78 | | | | met |
-| linearity, fast range | at most 2% of full scale | 0.45 | 4.74 | 0.66 | 0.40 | missed at ss_cold |
-| linearity, slow range | at most 2% of full scale | 0.74 | 0.36 | 0.78 | 0.55 | met |
-| pair overdrive at vin_min | at least 100 mV | 291 | 300 | 205 | 350 | met |
-| duty cycle at full scale | 45 to 55% | 48.7 | 47.7 | 49.2 | 48.3 | met |
-| start-up at vin_min | at most 200 ns | 54.0 | 53.7 | 104.7 | 27.8 | met |
-| power at full scale | at most 1.5 mW at tt | 0.593 | | | | met |
-| counter in the loop, 2 us gate | at most 1 count | 0.11 | 0.59 | 0.34 | 0.13 | met |
-| temperature coefficient at mid-scale (stretch) | at most 1500 ppm/C | 4142 | | | | missed, gates nothing |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| good points, 5 inputs on each range | at least 10 | 10 | 10 | 10 | 10 | 10 | met |
+| fout at full scale, fast range | at least 80 MHz | 153.9 | 105.3 | 81.6 | 275.9 | 134.4 | met |
+| gain ratio, fast over slow | 8 to 12 | 10.78 | 7.22 | 11.55 | 9.42 | 9.83 | missed at ss_cold |
+| gain ratio under mismatch, 20 samples at tt | 8 to 12 | 10.55 to 10.86 | | | | | met |
+| linearity, fast range | at most 2% of full scale | 0.12 | 5.75 | 0.13 | 0.44 | 0.19 | missed at ss_cold |
+| linearity, slow range | at most 2% of full scale | 1.40 | 1.62 | 1.18 | 0.48 | 0.55 | met |
+| pair overdrive at vin_min | at least 100 mV | 158 | 219 | 148 | 190 | 193 | met |
+| duty cycle at full scale | 45 to 55% | 48.8 | 48.0 | 49.2 | 48.4 | 49.0 | met |
+| start-up at vin_min | at most 200 ns | 67.1 | 82.9 | 49.0 | 39.8 | 56.0 | met |
+| power at full scale | at most 1.5 mW at tt | 0.619 | | | | | met |
+| counter in the loop, 2 us gate | at most 1 count | 0.45 | 0.44 | 0.71 | 0.18 | 0.08 | met |
+| temperature coefficient at mid-scale (stretch) | at most 1500 ppm/C | 4038 | | | | | missed, gates nothing |
 
-The pair overdrive is the lower of the fast-range line's zero-frequency input and the pair's simulated vgs - vth at vin_min. The model rows and the counter's bench, reset test and flow are not built yet. signoff/pending lists every row that is not met and every part that is not built, so the last line of `signoff run` is `SIGNOFF OPEN`, not `SIGNOFF PASS`: the converter is not signed off. doc/datasheet.rst has the transfer curves, and doc/failures/ the cause of each miss.
+The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. At ss_cold the fast range bends down over the top quarter of the span, because the multivibrator's sinks end each ramp in triode at 1.62 V and -40 C. The converter runs there at every input, but the fast-range linearity and the gain ratio miss their limits, and doc/failures/ss-cold-headroom.rst gives the headroom budget from which those two rows are judged out of reach. The model rows and the counter's bench, reset test and flow are not built yet. signoff/pending lists every row that is not met and every part that is not built, so the last line of `signoff run signoff/vfc.toml` is `SIGNOFF OPEN`, not `SIGNOFF PASS`: the converter is not signed off.
+
+signoff/core.toml checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, the planted layout fault, and the full scale of the whole converter with the extracted core (81.6 MHz at ss_hot, the least of the five corners). The core measures 57.4 by 132.6 um (7611 um2) and is plotted in doc/layout.png.
+
+doc/datasheet.rst has the transfer curves and the figures of each corner, doc/design_review.rst the reviews of the plan and of each change, and doc/failures/ the cause of each miss.
 
 ## Use
 
