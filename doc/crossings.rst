@@ -50,17 +50,17 @@ The table comes from ``make crossings``, that is ``signoff sim crossings/crossin
 Failures
 --------
 
-The table and the figures below are from the last ``make crossings`` on the design with the regeneration aid (signoff sim, schematic). Bench swing adds the drain and source wiring of the drawn core as capacitors.
+The table and the figures below are from the last ``make crossings``, on the design whose shifter overdrive rises with temperature (signoff sim, schematic). Bench swing adds the drain and source wiring of the drawn core as capacitors.
 
-**Pair Vds at the top of the span, tt_cold_low and ss_lowrc_cold.** At ss, 1.62 V and -40 C the pair runs 0.80 V of overdrive at the top of the span, and the pfet_01v8_lvt mirror diode takes 0.82 V of Vsg at 0.93 uA/um, close to the 0.83 V that the gate-voltage table in "Budgets" of "semitone-vfc architecture" gives at 1 uA/um. That leaves the pair 0.79 V of Vds, 3 mV short of its overdrive where the budget asks for 0.1 V above it. With typical devices the margin is 61 mV. The Vdsat of the model is lower, so the pair stays saturated, by 163 mV with slow devices and 229 mV with typical ones. The bench has no kit passives, so the specification's ss_cold corner gives the same 3 mV, and no row of the specification holds this budget. The top overdrive is high because vin_min puts about 0.30 V of overdrive at the bottom of the span, where the plan aimed at about 0.2 V.
+**Pair Vds at the top of the span, ss_lowrc_cold.** At ss, 1.62 V and -40 C with low resistance the shifter's bias is higher than at the specification's ss_cold corner, so the pair runs more overdrive at the top of the span and keeps only 25 mV of Vds above it, where the budget asks for 0.1 V. The Vdsat of the model is lower, so the pair stays saturated, by 186 mV. No row of the specification holds this budget. tt_cold_low now keeps 117 mV, and the specification's ss_cold corner 47 mV (bench bias).
 
-**The multivibrator latches near full scale, ss_lowrc_cold.** With slow devices at 1.62 V and -40 C and low capacitance, the core runs up to 32 uA and up to 70% of the span (247 MHz), and stops at 40 uA and from 80% of the span to full scale, with its drains held apart. Low capacitance raises the frequency at a given current, and at this corner the top of the span is where the lowest source point reaches the floor that the note "Fast-range linearity and gain ratio at ss_cold" describes, so the off driver can no longer turn on. With the specification's ss_cold corner (high capacitance) the same bench runs at every point and only flattens above 80% of the span. This crossing is not mended, because the headroom that would mend it is the one the note judges out of reach, and it is listed in signoff/pending.
+**Lowest source point, ss_lowrc_cold.** The sources reach 0.031 V, against the 0.10 V that the sinks need, which is the floor that the note "Fast-range linearity and gain ratio at ss_cold" describes. The core on the bench now runs at every current and at every point of the span, where it latched from 80% of the span before the change, but its frequency flattens above 70% of the span and falls from 231.1 to 226.2 MHz between 90% and 100%. A debug deck of the whole converter with the extracted core at this crossing (not a bench of the project) ran at 75% of the span (117.9 MHz) and stopped at full scale. This crossing is not mended, because the headroom that would mend it is the one the note judges out of reach. It is a crossing of passives against transistors that no row of the specification holds, and it is recorded here as a miss.
 
-**A run voided at ss_lowrc_hot.** The core does not oscillate at 4 uA there, and ngspice stops the run with an error in the measurement of the stopped point, so no figure of the run is judged. The converter's own sink current at vin_min is 5.7 uA at this corner (bench bias), above that point, and the fast range runs from 6 uA up (35.7 MHz). The crossing is listed as not judged rather than met.
+**Drain common mode at low currents, ff_highrc_cold and ff_highrc_hot.** The drains sit at 1.26 and 1.28 V at 4 uA, above the window of 0.65 to 1.25 V, and inside it from 6 uA on. At low current the loads need little Vsg and the drains rise towards the supply. The converter's own sink current at vin_min is 12.0 uA at ff_highrc_cold and 8.6 uA at ff_highrc_hot (bench bias), where the drains sit at 1.23 and 1.22 V, so the converter itself stays inside the window, and only the lowest currents of the bench leave it.
 
-**Drain common mode at low currents, ff_highrc_cold and ff_highrc_hot.** The drains sit at 1.25 to 1.27 V at 4 uA, above the window of 0.65 to 1.25 V, and inside it from 6 to 9 uA on. At low current the loads need little Vsg and the drains rise towards the supply. The converter's own sink current at vin_min is 16.5 uA at ff_cold and 7.6 uA at ff_hot (bench bias), so the converter itself stays inside the window, and only the lowest currents of the bench leave it.
+The run at ss_lowrc_hot, which an earlier version of the design voided at 4 uA, now oscillates at every point and is judged.
 
 Limits of the runs
 ------------------
 
-Bench output sets the common mode and rate of its stimulus from the supply alone, 0.65 V and a 176 MHz core below 1.7 V. At the hot crossings at 1.62 V bench swing puts the drains between 0.98 V and 1.11 V (ss_lowrc_hot, up to 40 uA) and between 1.13 V and 1.27 V (ff_highrc_hot), so the output stage passes there at a common mode that the converter does not give it. Bench swing also runs the core at the pair's own currents over the span (core_mhz_span1 to core_mhz_span10). The table does not judge those points, and the figures above that name a share of the span come from them.
+Bench output sets the common mode and rate of its stimulus from the supply alone, 0.65 V and a 176 MHz core below 1.7 V. At the hot crossings at 1.62 V bench swing puts the drains between 0.99 V and 1.15 V (ss_lowrc_hot) and between 1.13 V and 1.28 V (ff_highrc_hot), so the output stage passes there at a common mode that the converter does not give it. Bench swing also runs the core at the pair's own currents over the span (core_mhz_span1 to core_mhz_span10). The table does not judge those points, and the figures above that name a share of the span come from them.

@@ -90,7 +90,7 @@ The first cut was run at four corners and read, with its netlists and measured f
    * - 11
      - Loop gain at the bottom of the span. In weak inversion gm(driver)/gm(load) at balance is near 1.3 whatever the widths, and the drawn core adds drain capacitance.
      - fatal
-     - The aid, sized with the drawn core's wiring in the swing bench (17 fF from each drain to other nets, 3 fF between the drains, 29 fF from each source, 7 fF between the sources, taken from the extraction of the drawn core). The cross-coupling wires of the drawing are kept apart with a vss shield, because 5 fF between the drains stopped the extracted core at ss_cold. On the extracted core the fast range still decayed at mid-scale at ff_hot with 17 uA of tail, and a shorter bias resistor (22 uA) mended it.
+     - The aid, sized with the drawn core's wiring in the swing bench (17 fF from each drain to other nets, 3 fF between the drains, 29 fF from each source, 7 fF between the sources, taken from the extraction of the drawn core). The cross-coupling wires of the drawing are kept apart with a vss shield, because 5 fF between the drains stopped the extracted core at ss_cold. On the extracted core the fast range still decayed at mid-scale at ff_hot with 17 uA of tail, and a shorter bias resistor (22 uA) mended it. With the 5.3 um capacitor units of the later change (C1 to C6) about 15 uA is enough again, and the resistor is 260 um.
      - function_corners and startup at every corner on the extracted core (signoff/vfc.toml with the layout key).
    * - 12
      - Headroom at ss_cold and full scale. The lowest source point is near 0 V against the 0.10 V that the sinks need.

@@ -107,5 +107,9 @@ The runs below are from the swing bench (schematic, fast range at the pair's cur
      - 0.030 V on the bench; on the extracted core the fast range stops at 90 and 100% of the span (note "Fast range stopping at the ss_cold top")
      - 8.00%
      - runs at every current at every corner on the bench, 160 MHz at ss_hot
+   * - shifter overdrive rising with temperature, 5.3 um units, 60/1 sinks, 260 um aid resistor (the design)
+     - 0.022 V
+     - 4.70%
+     - runs at every current at ss_cold and ff_hot on the bench; on the extracted core the converter runs at every input at ss_cold, with 5.75% fast-range linearity and a gain ratio of 7.22 there, and 81.6 MHz at ss_hot (signoff run of signoff/vfc.toml)
 
-A lower Is helps the ss_cold top only in proportion to ss_hot's full scale, because Is at ss_cold is 1.87 times Is at ss_hot at every input (bench bias). No attempt met both the ss_cold rows and the 80 MHz of ss_hot.
+A lower Is helps the ss_cold top only in proportion to ss_hot's full scale, because Is at ss_cold was 1.87 times Is at ss_hot at every input (bench bias). The shifter change brought that ratio to 1.53 at the top of the span, which kept the extracted core running at the ss_cold top (note "Fast range stopping at the ss_cold top") but did not lift the lowest source point, because the lower current is spent on larger timing capacitors. No attempt met both the ss_cold rows and the 80 MHz of ss_hot.
