@@ -141,7 +141,7 @@ Characteristics
 
 Under mismatch (20 fixed-seed samples at tt) the gain ratio lies between 10.55 and 10.86. With vfc_counter in the loop and a gate of 2 us at half scale, the count lies within 0.08 to 0.71 counts of the frequency measured at the same corner times the gate (``signoff sim signoff/vfc.toml cosim``, with the same netlists).
 
-The fast range bends down over the top quarter of the span at ss_cold, where the multivibrator's sinks end each ramp in triode, so the fast-range linearity and the gain ratio miss their limits of 2% and 8 there. The converter still runs and rises with the input at every point. doc/failures/ss-cold-headroom.rst gives the headroom budget and the attempts, and doc/failures/ss-cold-top-stop.rst how the top of the span was kept running.
+The fast range bends down over the top quarter of the span at ss_cold, where the multivibrator's sinks end each ramp in triode, so the fast-range linearity and the gain ratio miss their limits of 2% and 8 there. The converter still runs and rises with the input at every point. The note "Fast-range linearity and gain ratio at ss_cold" gives the headroom budget and the attempts, and the note "Fast range stopping at the ss_cold top" how the top of the span was kept running.
 
 Transfer curves
 ---------------

@@ -20,7 +20,7 @@ The plan of semitone-vfc was reviewed before design work began, and a second rea
    * - 2
      - Linearity over 10 to 90% of the span. The swing follows the square root of Is only in strong inversion, and at the planned densities the loads sit in moderate inversion at the bottom of the span, where f goes as the square of the overdrive.
      - fatal
-     - The swing bench ran first, at tt and ss_cold ("Multivibrator swing"). It confirmed the moderate inversion at the bottom. The fix narrows the current range instead: vin_min is 0.3 V, so the pair's overdrive is about 0.34 V at the bottom of the span and Is moves about 5:1 over it rather than 12:1. The switching delay bends the fast range the other way. The slow range now deviates by at most 0.78% and the fast range by at most 0.66% at tt, ss_hot and ff_cold, but the fast range reaches 4.74% at ss_cold, where the sinks run out of headroom (note "Fast-range linearity and gain ratio at ss_cold", pending).
+     - The swing bench ran first, at tt and ss_cold ("Multivibrator swing"). It confirmed the moderate inversion at the bottom. The fix narrows the current range instead: vin_min was 0.3 V (0.15 V since the change reviewed in C1 to C6), so the pair's overdrive is about 0.34 V at the bottom of the span and Is moves about 5:1 over it rather than 12:1. The switching delay bends the fast range the other way. The slow range now deviates by at most 0.78% and the fast range by at most 0.66% at tt, ss_hot and ff_cold, but the fast range reaches 4.74% at ss_cold, where the sinks run out of headroom (note "Fast-range linearity and gain ratio at ss_cold", pending).
      - linearity_fast and linearity_slow (bench linearity); the swing bench at tt and ss_cold, run by ``make test``.
    * - 3
      - Full scale at ss_hot. A 150 MHz target at tt gave 75 to 83 MHz at ss_hot, and 255 MHz at ff_cold, above the counter's constraint.
