@@ -1,0 +1,6 @@
+module no_summary;
+    initial begin
+        $display("ok   one case");
+        $finish;
+    end
+endmodule
