@@ -121,6 +121,8 @@ module vfc_counter_tb;
         line = $sformatf("%-24s %s range, vin %.3f V, fin phase %.3f clk, gate %0d cycles, fin period %.3f ns, expected %.2f, count %0d, %0d edges in the gate, done after %0d cycles",
                          name, slow_range ? "slow" : "fast", input_volts, phase, gate, period, expected,
                          first_count, gated_edges, latency);
+        if (stop_periods >= 0.0)
+            line = {line, $sformatf(", en low %.1f fin periods after the gate", stop_periods)};
         if (!timely || !cleared || !held || error > 1.0 || error < -1.0) begin
             failures++;
             line = {line, !timely ? ", no done within the timeout" : "",
@@ -133,7 +135,28 @@ module vfc_counter_tb;
             $display("ok   %0s", line);
     endtask
 
+    // period of the slow range at an input, from three fin edges
+    task automatic slow_period(input real input_volts, output real period);
+        en = 1'b0;
+        slow = 1'b1;
+        vin = input_volts;
+        repeat (3) @(posedge clk);
+        edges = 0;
+        measuring = 1'b1;
+        en = 1'b1;
+        for (int cycle = 0; cycle < 20000 && edges < 3; cycle++)
+            @(posedge clk);
+        measuring = 1'b0;
+        en = 1'b0;
+        if (edges < 3) begin
+            $display("FATAL: the slow range gives fewer than three fin edges at %.3f V", input_volts);
+            $fatal(1);
+        end
+        period = (last_edge - first_edge) / (edges - 1);
+    endtask
+
     real fractions [4] = '{0.0, 0.25, 0.5, 0.75};
+    real bottom;
 
     initial begin
         #(2.5 * CLK_NS) rst_n = 1'b1;
@@ -160,10 +183,13 @@ module vfc_counter_tb;
         run_case("stopped_slow", VIN_MIN + SPAN / 2, 1'b1, 1'b0, 0.5, 100);
         run_case("stopped_long_gate", VIN_MIN + SPAN, 1'b0, 1'b0, 0.5, 1000);
 
-        // fin slower than the gate
+        // fin slower than the gate, at a fifth and four fifths of its period
+        slow_period(VIN_MIN, bottom);
         foreach (fractions[p]) begin
-            run_case($sformatf("slower_gate_10_phase_%0d", p), VIN_MIN, 1'b1, 1'b1, fractions[p], 10, -1.0, 13 * p);
-            run_case($sformatf("slower_gate_40_phase_%0d", p), VIN_MIN, 1'b1, 1'b1, fractions[p], 40, -1.0, 13 * p);
+            run_case($sformatf("slower_gate_fifth_phase_%0d", p), VIN_MIN, 1'b1, 1'b1, fractions[p],
+                     int'(0.2 * bottom / CLK_NS), -1.0, int'(fractions[p] * bottom / CLK_NS));
+            run_case($sformatf("slower_gate_four_fifths_phase_%0d", p), VIN_MIN, 1'b1, 1'b1, fractions[p],
+                     int'(0.8 * bottom / CLK_NS), -1.0, int'(fractions[p] * bottom / CLK_NS));
         end
 
         // en falls a few fin periods after the gate closes
