@@ -52,10 +52,11 @@ module vfc_counter_tb;
     int    failures = 0;
     string missed [$];
 
-    // one gate: fin from a chosen phase of clk, then start, then done
+    // one gate: en rises at a share of the clk period and start follows at the same share of the fin
+    // period, so that both the fin edges against clk and the gate against the fin edges are swept
     task automatic run_case(input string name, input real input_volts, input logic slow_range,
                             input logic running, input real phase, input int gate,
-                            input real stop_periods = -1.0, input int lead_cycles = 0);
+                            input real stop_periods = -1.0);
         real    period, expected, error;
         int     latency, limit;
         logic   timely, cleared, held;
@@ -77,7 +78,7 @@ module vfc_counter_tb;
         for (int cycle = 0; cycle < 400 && edges < 2 && running; cycle++)
             @(posedge clk);
         period = edges >= 2 ? (last_edge - first_edge) / (edges - 1) : 0.0;
-        repeat (lead_cycles) @(posedge clk);
+        #(phase * period);
 
         @(negedge clk) start = 1'b1;
         @(negedge clk) cleared = (done === 1'b0);
@@ -118,7 +119,7 @@ module vfc_counter_tb;
         error = $isunknown(first_count) ? 1.0e6 : first_count - expected;
 
         cases++;
-        line = $sformatf("%-24s %s range, vin %.3f V, fin phase %.3f clk, gate %0d cycles, fin period %.3f ns, expected %.2f, count %0d, %0d edges in the gate, done after %0d cycles",
+        line = $sformatf("%-24s %s range, vin %.3f V, phase %.3f, gate %0d cycles, fin period %.3f ns, expected %.2f, count %0d, %0d edges in the gate, done after %0d cycles",
                          name, slow_range ? "slow" : "fast", input_volts, phase, gate, period, expected,
                          first_count, gated_edges, latency);
         if (stop_periods >= 0.0)
@@ -187,14 +188,14 @@ module vfc_counter_tb;
         slow_period(VIN_MIN, bottom);
         foreach (fractions[p]) begin
             run_case($sformatf("slower_gate_fifth_phase_%0d", p), VIN_MIN, 1'b1, 1'b1, fractions[p],
-                     int'(0.2 * bottom / CLK_NS), -1.0, int'(fractions[p] * bottom / CLK_NS));
+                     int'(0.2 * bottom / CLK_NS));
             run_case($sformatf("slower_gate_four_fifths_phase_%0d", p), VIN_MIN, 1'b1, 1'b1, fractions[p],
-                     int'(0.8 * bottom / CLK_NS), -1.0, int'(fractions[p] * bottom / CLK_NS));
+                     int'(0.8 * bottom / CLK_NS));
         end
 
         // en falls a few fin periods after the gate closes
         for (int k = 0; k <= 3; k++)
-            for (int p = 0; p <= 2; p += 2) begin
+            foreach (fractions[p]) begin
                 run_case($sformatf("stop_%.1f_fast_0_phase_%0d", 0.5 + k, p), VIN_MIN, 1'b0, 1'b1,
                          fractions[p], 100, 0.5 + k);
                 run_case($sformatf("stop_%.1f_slow_1_phase_%0d", 0.5 + k, p), VIN_MIN + SPAN / 4, 1'b1, 1'b1,
