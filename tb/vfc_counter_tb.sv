@@ -129,8 +129,8 @@ module vfc_counter_tb;
             line = {line, !timely ? ", no done within the timeout" : "",
                     !cleared ? ", done not cleared at start" : "",
                     timely && !held ? ", done or count changed after done" : "",
-                    $isunknown(first_count) ? ", count unknown" :
-                    error > 1.0 || error < -1.0 ? $sformatf(", count off by %.2f", error) : ""};
+                    $isunknown(first_count) ? ", count unknown" : "",
+                    !$isunknown(first_count) && (error > 1.0 || error < -1.0) ? $sformatf(", count off by %.2f", error) : ""};
             missed.push_back(line);
             $display("miss %0s", line);
         end else
