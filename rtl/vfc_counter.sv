@@ -21,6 +21,8 @@ module vfc_counter #(
     logic        gate;
     logic        fin_clear, fin_freeze;
     logic        ready_meta, ready_clk;
+    logic [1:0]  pipe_meta, pipe_clk;
+    logic [1:0]  unpaid;
 
     logic        gate_meta, gate_fin;
     logic        active, closing, ready;
@@ -38,6 +40,11 @@ module vfc_counter #(
         if (!reset_clk_n) {ready_meta, ready_clk} <= 2'b00;
         else              {ready_meta, ready_clk} <= {ready, ready_meta};
 
+    // the gate's two fin-side stages, for a fin that stops before they empty
+    always_ff @(posedge clk or negedge reset_clk_n)
+        if (!reset_clk_n) {pipe_meta, pipe_clk} <= '0;
+        else              {pipe_meta, pipe_clk} <= {{gate_meta, gate_fin}, pipe_meta};
+
     // gate sequence
     always_ff @(posedge clk or negedge reset_clk_n) begin
         if (!reset_clk_n) begin
@@ -47,6 +54,7 @@ module vfc_counter #(
             gate       <= 1'b0;
             fin_clear  <= 1'b1;
             fin_freeze <= 1'b1;
+            unpaid     <= '0;
             count      <= '0;
             done       <= 1'b0;
         end else begin
@@ -96,17 +104,20 @@ module vfc_counter #(
                         state <= IDLE;
                     end else if (timer == TIMEOUT_CYCLES - 1) begin
                         fin_freeze <= 1'b1;
+                        unpaid     <= 2'(pipe_clk[1]) + 2'(pipe_clk[0]);
                         timer      <= '0;
                         state      <= HOLD;
                     end else begin
                         timer <= timer + 1'b1;
                     end
 
-                // a frozen counter may still hold a carry that no fin edge landed
+                // A fin edge is counted two fin edges after it samples the gate, so a fin
+                // that stops early leaves up to two gated edges in the synchroniser, and
+                // a carry that no fin edge landed.
                 HOLD: begin
                     timer <= timer + 1'b1;
                     if (timer == 12'd2) begin
-                        count <= {upper + 14'(carry), prescale};
+                        count <= {upper + 14'(carry), prescale} + 16'(unpaid);
                         done  <= 1'b1;
                         state <= IDLE;
                     end
