@@ -72,7 +72,7 @@ test: rtl layout check swing
 # datasheet curves from the last whole signoff run
 plots:
 	bash scripts/setup.sh plots
-	tclsh scripts/plots.tcl build/signoff/vfc/spec doc/transfer.png
+	tclsh scripts/plots.tcl build/signoff/vfc/spec doc
 
 clean:
 	rm -rf build

@@ -1,21 +1,22 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plots.tcl RUN_FOLDER OUTPUT_PNG
-# Plots fout against vin on both ranges at every corner, from the function and
-# linearity runs of a signoff run (RUN_FOLDER is build/signoff/vfc/spec).
+# usage: tclsh scripts/plots.tcl RUN_FOLDER OUTPUT_FOLDER
+# Draws the datasheet's curves from the function, linearity and startup runs of a
+# whole signoff run (RUN_FOLDER is build/signoff/vfc/spec): transfer.png,
+# linearity.png and startup.png.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here figures.tcl]
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER OUTPUT_PNG"
+    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER OUTPUT_FOLDER"
     exit 2
 }
-lassign $argv runs output
+lassign $argv runs outputs
 
 set vin_min [figures::vin_min]
 
 set corners {tt 1.8 ss_cold 1.62 ss_hot 1.62 ff_cold 1.98 ff_hot 1.62}
-set work [file join [file dirname $output] plots.work]
+set work [file join $outputs plots.work]
 file mkdir $work
 
 # one table for each corner and range: vin, fout in MHz
@@ -44,7 +45,7 @@ foreach {corner vdd} $corners {
 set script [file join $work transfer.gp]
 set channel [open $script w]
 puts $channel "set terminal pngcairo size 900,380 font ',10' noenhanced
-set output '$output'
+set output '[file join $outputs transfer.png]'
 set multiplot layout 1,2
 set grid
 set key left top
@@ -61,6 +62,71 @@ set ylabel 'fout (MHz)'"
 puts $channel "unset multiplot"
 close $channel
 
+# deviation from each range's best-fit line over 10 to 90% of the span
+foreach {corner vdd} $corners {
+    set folder [file join $runs linearity $corner]
+    foreach range {fast slow} {
+        set shares $figures::linearity_shares
+        set frequencies [lmap share $shares {figures::frequency $folder ${range}_$share $vdd}]
+        set full [figures::frequency $folder ${range}_1 $vdd]
+        lassign [measure::fit_line $shares $frequencies] slope intercept
+        set channel [open [file join $work $corner.$range.error.dat] w]
+        foreach share $shares frequency $frequencies {
+            puts $channel [format "%.4f %.4f" [expr {$vin_min + $figures::span * $share}] \
+                [expr {100.0 * ($frequency - $slope * $share - $intercept) / $full}]]
+        }
+        close $channel
+    }
+}
+
+set channel [open $script a]
+puts $channel "set output '[file join $outputs linearity.png]'
+set multiplot layout 1,2
+set xlabel 'vin (V)'
+set ylabel 'error (% of full scale)'"
+foreach {range title} {fast "Fast range" slow "Slow range"} {
+    puts $channel "set title '$title'"
+    set plots {}
+    foreach {corner vdd} $corners {
+        lappend plots "'$work/$corner.$range.error.dat' using 1:2 with linespoints title '$corner'"
+    }
+    puts $channel "plot [join $plots {, }]"
+}
+puts $channel "unset multiplot"
+
+# fout after en rises at vin_min, a trace for each corner lifted by 2 V
+set index 0
+foreach {corner vdd} $corners {
+    set waveform [figures::load [file join $runs startup $corner] startup]
+    set times [measure::column $waveform time]
+    set enable [measure::crossings $times [measure::column $waveform v(en)] [expr {$vdd / 2.0}] rise]
+    if {[llength $enable] != 1} {
+        error "en rises [llength $enable] times at $corner, not once"
+    }
+    set channel_data [open [file join $work $corner.startup.dat] w]
+    foreach time $times value [measure::column $waveform v(fout)] {
+        set from_enable [expr {1e9 * ($time - [lindex $enable 0])}]
+        if {$from_enable >= -20 && $from_enable <= 300} {
+            puts $channel_data [format "%.4f %.4f" $from_enable [expr {$value + 2.0 * $index}]]
+        }
+    }
+    close $channel_data
+    incr index
+}
+puts $channel "set output '[file join $outputs startup.png]'
+set size 1,1
+set title 'fout after en rises, vin_min, fast range'
+set xlabel 'time from en at vdd/2 (ns)'
+set ylabel 'fout (V), each corner lifted by 2 V'
+set key outside right
+unset yrange"
+set plots {}
+foreach {corner vdd} $corners {
+    lappend plots "'$work/$corner.startup.dat' using 1:2 with lines title '$corner'"
+}
+puts $channel "plot [join $plots {, }]"
+close $channel
+
 exec gnuplot $script
 file delete -force $work
-puts "wrote $output"
+puts "wrote transfer.png, linearity.png and startup.png in $outputs"
