@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/vfc_counter.sv rtl/vfc_counter_cosim.sv
 JOBS ?= 3
 
-.PHONY: all setup rtl layout layout-plot sim check patches swing blocks crossings test plots clean
+.PHONY: all setup rtl layout layout-plot sim check patches swing blocks crossings flow test plots clean
 
 all: rtl
 
@@ -59,6 +59,10 @@ crossings: setup
 	signoff sim crossings/crossings.toml bias swing output -j $(JOBS) --out build/crossings || status=1; \
 	tclsh scripts/crossings.tcl crossings/crossings.toml build/crossings/spec doc/crossings_table.rst || status=1; \
 	exit $$status
+
+# the counter through the stock flow and its corner timing, as the flow bench runs it
+flow: setup
+	tclsh flow/run.tcl build/flow
 
 test: rtl layout check swing
 	status=0; \
