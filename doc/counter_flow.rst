@@ -45,25 +45,28 @@ Synthesis maps at typical. OpenSTA then loads one corner at a time with the rout
 flow's OpenRCX parasitics (6_final.v and 6_final.spef). The parasitics are extracted once, with
 the platform's nominal rules, for both corners.
 
-The kit's half adders would turn the 14-bit upper count into a ripple chain that ABC can't
-restructure (2.8 ns of negative slack at slow), so the adders are left to ABC.
+The adders are left to ABC, which maps them for the fin period, rather than to the kit's chain of
+half adders. The fin side's upper count has no adder at all. A carry from the prescaler lands four
+fin edges after the last one, so the bits that it flips are registered ahead of it from upper in
+two stages over groups of four bits, and the carry drives one gate into each bit.
 
 Results
 -------
 
-The bench prints the following figures. The values are from one run.
+The bench prints the following figures. The values are from one run of ``tclsh flow/run.tcl``
+on the counter as committed.
 
 ====================== ===================================================== ======
 Figure                 Definition                                            Value
 ====================== ===================================================== ======
 violations             routing DRC after the last iteration, plus nets that  0
                        break the antenna rule
-setup_slack_slow_ns    worst setup slack at slow                             0.018
-hold_slack_slow_ns     worst hold slack at slow                              0.216
-setup_slack_fast_ns    worst setup slack at fast                             1.915
-hold_slack_fast_ns     worst hold slack at fast                              0.098
+setup_slack_slow_ns    worst setup slack at slow                             0.228
+hold_slack_slow_ns     worst hold slack at slow                              0.220
+setup_slack_fast_ns    worst setup slack at fast                             1.976
+hold_slack_fast_ns     worst hold slack at fast                              0.101
 ====================== ===================================================== ======
 
-The critical path is the carry of upper into its top bit, in the fin domain at slow. The die is
-97.4 um square, with 64 flops and 4451 um^2 of cells (51% of the core). One run takes 2 min 20 s
-on two cores. GDS DRC and LVS of the counter are not run.
+The critical path is gate_fin into the enables of the fin-side registers, at slow. Synthesis gives
+96 flops and 4897 um^2 of cells, placed at 41% utilisation. One run takes about 2 min 20 s on two
+cores. GDS DRC and LVS of the counter are not run.

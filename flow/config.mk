@@ -5,8 +5,7 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/vfc_counter.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/vfc_counter.sdc
 
-# The kit's half adders make a ripple chain of the 14-bit count that ABC can't
-# restructure, so the adders are left to ABC, which maps for the fin period.
+# adders left to ABC, which maps for the fin period
 export ADDER_MAP_FILE :=
 export ABC_CLOCK_PERIOD_IN_PS = 3000
 

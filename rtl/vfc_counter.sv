@@ -29,6 +29,9 @@ module vfc_counter #(
     logic [1:0]  prescale;
     logic        carry;
     logic [13:0] upper;
+    logic [13:0] local_ones, next_local;
+    logic [2:0]  group_ones, next_group;
+    logic [13:0] flips, next_flips;
 
     // reference domain reset, released on clk
     always_ff @(posedge clk or negedge rst_n)
@@ -142,19 +145,38 @@ module vfc_counter #(
             if (closing) ready <= 1'b1;
         end
 
+    // bits of upper that a carry flips, as a two-stage prefix over groups of four
+    always_comb begin
+        next_local[0] = 1'b1;
+        for (int i = 1; i < 14; i++)
+            next_local[i] = (i % 4 == 0) || (next_local[i - 1] && upper[i - 1]);
+        for (int g = 0; g < 3; g++)
+            next_group[g] = &upper[4 * g +: 4];
+        for (int i = 0; i < 14; i++) begin
+            next_flips[i] = local_ones[i];
+            for (int g = 0; g < i / 4; g++)
+                next_flips[i] = next_flips[i] & group_ones[g];
+        end
+    end
+
     // prescaler and registered carry
+    // Carries land four fin edges apart, so the bits that a carry flips are registered
+    // two edges behind upper, and the carry itself drives no ripple chain.
     always_ff @(posedge fin or posedge fin_clear)
         if (fin_clear) begin
-            prescale <= '0;
-            carry    <= 1'b0;
-            upper    <= '0;
-        end else if (gate_fin) begin
-            prescale <= prescale + 1'b1;
-            carry    <= (prescale == 2'd3);
-            upper    <= upper + 14'(carry);
-        end else if (active) begin
-            carry <= 1'b0;
-            upper <= upper + 14'(carry);
+            prescale   <= '0;
+            carry      <= 1'b0;
+            upper      <= '0;
+            local_ones <= 14'h1111;
+            group_ones <= '0;
+            flips      <= 14'd1;
+        end else if (gate_fin || active) begin
+            prescale   <= gate_fin ? prescale + 1'b1 : prescale;
+            carry      <= gate_fin && (prescale == 2'd3);
+            upper      <= upper ^ (flips & {14{carry}});
+            local_ones <= next_local;
+            group_ones <= next_group;
+            flips      <= next_flips;
         end
 
 endmodule

@@ -14,11 +14,17 @@ module vfc_counter_tb;
     logic        en = 1'b0;
     logic        slow = 1'b0;
     real         vin = VIN_MIN;
-    wire         fin;
+    wire         fin, model_fin;
+    logic        direct = 1'b0;
+    logic        direct_fin = 1'b0;
     wire  [15:0] count;
     wire         done;
 
-    vfc_model model (.vin(vin), .en(en), .slow(slow), .fout(fin));
+    vfc_model model (.vin(vin), .en(en), .slow(slow), .fout(model_fin));
+
+    // a 278 MHz fin, near the highest full scale of any corner, for the counter's top bits
+    always #1.8 direct_fin = direct && en && !direct_fin;
+    assign fin = direct ? direct_fin : model_fin;
 
     vfc_counter counter (
         .clk         (clk),
@@ -177,6 +183,9 @@ module vfc_counter_tb;
         run_case("slow_long_gate_top", VIN_MIN + SPAN, 1'b1, 1'b1, 0.6, 1000);
         run_case("fast_longest_gate_top", VIN_MIN + SPAN, 1'b0, 1'b1, 0.125, 4095);
         run_case("fast_longest_gate_mid", VIN_MIN + SPAN / 2, 1'b0, 1'b1, 0.625, 4095);
+        direct = 1'b1;
+        run_case("direct_278mhz_longest_gate", VIN_MIN + SPAN, 1'b0, 1'b1, 0.4, 4095);
+        direct = 1'b0;
         for (int gate = 1; gate <= 3; gate++)
             run_case($sformatf("fast_gate_%0d", gate), VIN_MIN + SPAN, 1'b0, 1'b1, 0.3, gate);
 
