@@ -1,0 +1,569 @@
+#!/usr/bin/env tclsh
+# usage: tclsh scripts/model.tcl
+# The model bench, a signoff command bench: at the corner that signoff gives it, it runs the
+# blocks of the converter, fits the parameters of rtl/vfc_model.sv from them, runs the model in
+# Icarus and the whole converter on transistors at the same five inputs on each range, and
+# prints the model's error in percent of each range's full scale. Any failed simulation, fit
+# or comparison stops it with a non-zero exit.
+#
+# Needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, as signoff sets them.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here figures.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # the five inputs of the comparison, as shares of the span above vin_min
+    variable shares {0 0.25 0.5 0.75 1}
+    # the table points of the multivibrator, as shares of the span; they straddle the
+    # comparison's inputs, so that every input is interpolated, and reach past both ends
+    variable table_shares {-0.04 0.18 0.4 0.62 0.84 1.06}
+    variable span 0.5
+    # tran step and length of the runs: core alone and whole converter, on each range
+    variable core_tran {fast {20p 300n} slow {200p 3u}}
+    variable converter_tran {fast {50p 400n} slow {100p 4u}}
+    # whole periods over which a core run is measured
+    variable core_periods 4
+}
+
+# netlists
+
+# The vfc_core subcircuit of an extracted netlist, as vfc_core_probe with zero-volt meters in
+# the drains of the two sinks (meter_a, meter_b) and of the pair (meter_pair), and the nets
+# sink_a, sink_b and the pair's drain as ports. Sinks are the nfet_01v8 devices whose gate is
+# the nmos mirror's diode net and that touch sink_a or sink_b; the pair's are the nfet_01v8
+# devices whose gate is vg. Fails where any of them is missing.
+proc model::probe_core {text {mirror xpair_ndrain} {pair_drain xpair_pdrain}} {
+    if {![regexp -line -indices {^\.subckt\s+vfc_core\s+(.*)$} $text -> ports_at]} {
+        error "the netlist holds no vfc_core subcircuit"
+    }
+    set start [lindex $ports_at 0]
+    set ports [string range $text {*}$ports_at]
+    set body_start [expr {[string first \n $text $start] + 1}]
+    set end [string first "\n.ends" $text $body_start]
+    if {$end < 0} {
+        error "vfc_core has no .ends"
+    }
+    set body [string range $text $body_start $end]
+    if {[string trim $ports] ne "vdd vss vg en slow drain_a drain_b"} {
+        error "vfc_core has the ports '[string trim $ports]', not vdd vss vg en slow drain_a drain_b"
+    }
+
+    set count [dict create sink_a 0 sink_b 0 pair 0]
+    set lines {}
+    foreach line [split $body \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string match -nocase {x*} [lindex $fields 0]] && [llength $fields] >= 6
+                && [lindex $fields 5] eq "sky130_fd_pr__nfet_01v8"} {
+            lassign $fields name drain gate source
+            if {$gate eq $mirror} {
+                foreach net {sink_a sink_b} {
+                    if {$drain eq $net || $source eq $net} {
+                        set meter [string map {sink meter} $net]
+                        if {$drain eq $net} {lset fields 1 $meter}
+                        if {$source eq $net} {lset fields 3 $meter}
+                        dict incr count $net
+                    }
+                }
+            } elseif {$gate eq "vg" && ($drain eq $pair_drain || $source eq $pair_drain)} {
+                if {$drain eq $pair_drain} {lset fields 1 meter_pair}
+                if {$source eq $pair_drain} {lset fields 3 meter_pair}
+                dict incr count pair
+            }
+            set line [join $fields " "]
+        }
+        lappend lines $line
+    }
+    dict for {part number} $count {
+        if {$number == 0} {
+            error "no device of the [string map {_ " "} $part] found in vfc_core"
+        }
+    }
+    set result ".subckt vfc_core_probe vdd vss vg en slow drain_a drain_b sink_a sink_b meter_a meter_b $pair_drain meter_pair\n"
+    append result [join $lines \n]
+    append result ".ends vfc_core_probe\n"
+    return $result
+}
+
+# Names of the subcircuits that a netlist defines.
+proc model::subcircuits {text} {
+    return [lmap {- name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $text] {set name}]
+}
+
+# The fixture with its own copies of the cells that the netlist holds left out, with $ROOT
+# resolved; the top level ip/vfc.spice stays, as its text, since it defines no cell.
+proc model::fixture {path netlist_text} {
+    variable root
+    set cells [subcircuits $netlist_text]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> file]} {
+            set file [string map [list \$ROOT $root] $file]
+            set channel [open $file]
+            set included [read $channel]
+            close $channel
+            set defined [subcircuits $included]
+            if {[llength $defined] > 0 && [llength [lmap cell $defined {expr {$cell in $cells ? $cell : [continue]}}]] == [llength $defined]} {
+                continue
+            }
+            append result "* $line\n$included\n"
+        } else {
+            append result [string map [list \$ROOT $root] $line] \n
+        }
+    }
+    return $result
+}
+
+# printed figures
+
+# The "name = number" lines of a simulator's or the model's log, as a dict; fails on a name
+# given twice, or a value that is no number.
+proc model::read_figures {path} {
+    if {![file exists $path]} {
+        error "no log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$path: $name = '$value' is not a number"
+            }
+            if {[dict exists $figures $name]} {
+                error "$path: $name is printed twice"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# fits
+
+# vg = gain * vin + offset, least squares
+proc model::fit_shifter {vins vgs} {
+    lassign [measure::fit_line $vins $vgs] gain offset
+    if {$gain <= 0} {
+        error "vg falls as vin rises (gain $gain)"
+    }
+    return [list $gain $offset]
+}
+
+# Sum of squared residuals of i = beta * max(vg - vth, 0)^2 with beta at its least-squares
+# value for this vth; returns the sum and beta.
+proc model::square_law_residual {vgs currents vth} {
+    set su4 0.0
+    set siu2 0.0
+    foreach vg $vgs current $currents {
+        set u [expr {max($vg - $vth, 0.0)}]
+        set su4 [expr {$su4 + $u ** 4}]
+        set siu2 [expr {$siu2 + $current * $u ** 2}]
+    }
+    if {$su4 == 0.0} {
+        return [list Inf 0.0]
+    }
+    set beta [expr {$siu2 / $su4}]
+    set sum 0.0
+    foreach vg $vgs current $currents {
+        set u [expr {max($vg - $vth, 0.0)}]
+        set sum [expr {$sum + ($current - $beta * $u ** 2) ** 2}]
+    }
+    return [list $sum $beta]
+}
+
+# Least-squares square law i = beta * (vg - vth)^2 above vth through the points; returns beta
+# and vth. vth is found by golden section about the straight line through sqrt(i), so a
+# current that leaves the square law is not bent onto it.
+proc model::fit_square_law {vgs currents} {
+    if {[llength $vgs] != [llength $currents]} {
+        error "[llength $vgs] gate voltages against [llength $currents] currents"
+    }
+    if {[llength $vgs] < 3} {
+        error "a square law needs three points, not [llength $vgs]"
+    }
+    foreach current $currents {
+        if {$current <= 0} {
+            error "the pair current $current is not positive"
+        }
+    }
+    lassign [measure::fit_line $vgs [lmap current $currents {expr {sqrt($current)}}]] slope intercept
+    if {$slope <= 0} {
+        error "the pair current falls as vg rises"
+    }
+    set guess [expr {-$intercept / $slope}]
+    set low [expr {$guess - 0.3}]
+    set high [expr {min($guess + 0.3, [tcl::mathfunc::min {*}$vgs])}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set step 0} {$step < 80} {incr step} {
+        set a [expr {$high - $ratio * ($high - $low)}]
+        set b [expr {$low + $ratio * ($high - $low)}]
+        if {[lindex [square_law_residual $vgs $currents $a] 0] < [lindex [square_law_residual $vgs $currents $b] 0]} {
+            set high $b
+        } else {
+            set low $a
+        }
+    }
+    set vth [expr {($low + $high) / 2.0}]
+    set beta [lindex [square_law_residual $vgs $currents $vth] 1]
+    return [list $beta $vth]
+}
+
+# Largest distance of the currents from a square law, in percent of the last current.
+proc model::fit_error_pct {vgs currents beta vth} {
+    set worst 0.0
+    foreach vg $vgs current $currents {
+        set worst [expr {max($worst, abs($current - $beta * max($vg - $vth, 0.0) ** 2))}]
+    }
+    return [expr {100.0 * $worst / [lindex $currents end]}]
+}
+
+# Mirror ratio of the sink current to the pair current, least squares through zero.
+proc model::fit_ratio {pair_currents sink_currents} {
+    if {[llength $pair_currents] != [llength $sink_currents] || [llength $pair_currents] == 0} {
+        error "[llength $pair_currents] pair currents against [llength $sink_currents] sink currents"
+    }
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $pair_currents y $sink_currents {
+        set sxy [expr {$sxy + $x * $y}]
+        set sxx [expr {$sxx + $x * $x}]
+    }
+    if {$sxx == 0.0} {
+        error "every pair current is zero"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# One run of the core driven at vg: from the waveform dict with time, v(drain_a), v(drain_b),
+# v(sink_a), v(sink_b), i(vmeter_a), i(vmeter_b) and i(vmeter_pair), over the last count
+# whole periods: the period, the sink current is (mean of the two), the pair current, the
+# capacitor's swing over a half period (its peak to peak) and the capacitance that the middle
+# half of a falling ramp gives at that sink current.
+proc model::core_point {waveform {count 4}} {
+    set times [measure::column $waveform time]
+    set drain [lmap a [measure::column $waveform v(drain_a)] b [measure::column $waveform v(drain_b)] {expr {$a - $b}}]
+    set cap [lmap a [measure::column $waveform v(sink_a)] b [measure::column $waveform v(sink_b)] {expr {$a - $b}}]
+    set edges [measure::crossings $times $drain 0.0 rise]
+    if {[llength $edges] < $count + 2} {
+        error "the core gave [llength $edges] rising crossings, fewer than the [expr {$count + 2}] needed"
+    }
+    set first [lindex $edges end-$count]
+    set last [lindex $edges end]
+    set period [expr {($last - $first) / double($count)}]
+    measure::still_running $times $last $period
+
+    set sink_a [measure::mean $times [measure::column $waveform i(vmeter_a)] $first $last]
+    set sink_b [measure::mean $times [measure::column $waveform i(vmeter_b)] $first $last]
+    set pair [measure::mean $times [measure::column $waveform i(vmeter_pair)] $first $last]
+    set is [expr {($sink_a + $sink_b) / 2.0}]
+    if {$is <= 0} {
+        error "the sink current $is is not positive"
+    }
+
+    set high -1e9
+    set low 1e9
+    foreach time $times value $cap {
+        if {$time >= $first && $time <= $last} {
+            set high [expr {max($high, $value)}]
+            set low [expr {min($low, $value)}]
+        }
+    }
+    set swing [expr {$high - $low}]
+    set upper [expr {$low + 0.75 * $swing}]
+    set lower [expr {$low + 0.25 * $swing}]
+    set t_upper [lmap t [measure::crossings $times $cap $upper fall] {expr {$t >= $first ? $t : [continue]}}]
+    set t_lower [lmap t [measure::crossings $times $cap $lower fall] {expr {$t > [lindex $t_upper 0] ? $t : [continue]}}]
+    if {[llength $t_upper] == 0 || [llength $t_lower] == 0} {
+        error "no falling ramp of the capacitor in the last periods"
+    }
+    set capacitance [expr {$is * ([lindex $t_lower 0] - [lindex $t_upper 0]) / ($upper - $lower)}]
+    return [dict create period $period is $is pair $pair swing $swing capacitance $capacitance]
+}
+
+# Switching delay of a half period: the half period less the ramp c * swing / is.
+proc model::delay {period capacitance swing is} {
+    if {$is <= 0 || $period <= 0} {
+        error "period and sink current must be positive"
+    }
+    return [expr {$period / 2.0 - $capacitance * $swing / $is}]
+}
+
+# comparison
+
+# Largest |model - transistors| over the points, in percent of the transistors' full scale,
+# which is the last point.
+proc model::error_pct {model transistors} {
+    if {[llength $model] != [llength $transistors] || [llength $model] == 0} {
+        error "[llength $model] model points against [llength $transistors] transistor points"
+    }
+    set full [lindex $transistors end]
+    if {![string is double -strict $full] || $full <= 0} {
+        error "the transistors' full scale '$full' is not positive"
+    }
+    set worst 0.0
+    foreach m $model t $transistors {
+        if {![string is double -strict $m] || ![string is double -strict $t]} {
+            error "'$m' against '$t' is no pair of numbers"
+        }
+        set worst [expr {max($worst, abs($m - $t))}]
+    }
+    return [expr {100.0 * $worst / $full}]
+}
+
+# parameter file of the model
+
+proc model::write_parameters {path scalars table} {
+    set channel [open $path w]
+    foreach name {shift_gain shift_offset pair_beta pair_vth mirror_ratio c_fast c_slow} {
+        if {![dict exists $scalars $name]} {
+            close $channel
+            error "no value for $name"
+        }
+        puts $channel [format "%s %.9g" $name [dict get $scalars $name]]
+    }
+    foreach row $table {
+        if {[llength $row] != 5} {
+            close $channel
+            error "a table point needs 5 values, not [llength $row]"
+        }
+        puts $channel "point [join [lmap value $row {format %.9g $value}] " "]"
+    }
+    close $channel
+}
+
+# running the simulators
+
+proc model::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Starts ngspice on a deck in the background, with its log beside it; model::finish waits.
+proc model::start {folder deck} {
+    set channel [open |[list ngspice -b -o [file join $folder $deck.log] [file join $folder $deck.sp] 2>@1] r]
+    return [list $channel $deck]
+}
+
+proc model::finish {folder run} {
+    lassign $run channel deck
+    read $channel
+    if {[catch {close $channel} message]} {
+        error "ngspice $deck.sp failed: $message (see $deck.log)"
+    }
+    set channel [open [file join $folder $deck.log]]
+    set log [read $channel]
+    close $channel
+    foreach pattern {{(?i)^\s*error\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)no such vector}} {
+        if {[regexp -line -- $pattern $log line]} {
+            error "ngspice $deck.sp: [string trim $line] (see $deck.log)"
+        }
+    }
+}
+
+proc model::deck_head {title} {
+    global env
+    return "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+}
+
+# the shifter, vg against vin, through the fixture's 1 kohm
+proc model::shifter_deck {vin_min} {
+    set low [expr {$vin_min - 0.05}]
+    set high [expr {$vin_min + 0.5501}]
+    append deck [deck_head "model bench: shifter, vg against vin"]
+    append deck "vsupply vdd 0 {vdd}\n"
+    append deck "vsource source 0 $vin_min\nrsource source vin 1k\n"
+    append deck "xshifter vdd 0 vin vg vfc_shifter\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "dc vsource $low $high 0.025\nwrdata shifter.data v(vin) v(vg)\n.endc\n.end\n"
+    return $deck
+}
+
+# the core driven at its vg port, with the output stage as its drain load, at each vg on
+# each range
+proc model::core_deck {vgs} {
+    variable core_tran
+    append deck [deck_head "model bench: pair, mirrors and multivibrator, driven at vg"]
+    append deck ".include core_probe.spice\n"
+    append deck ".param vg_level=0 range_slow=0\n"
+    append deck "vsupply vdd 0 {vdd}\nvvg vg 0 {vg_level}\n"
+    append deck "venable en 0 pwl(0 0 5n 0 6n {vdd})\nvslow slow 0 {vdd * range_slow}\n"
+    append deck "vmeter_a sink_a meter_a 0\nvmeter_b sink_b meter_b 0\nvmeter_pair pair_drain meter_pair 0\n"
+    append deck "xcore vdd 0 vg en slow drain_a drain_b sink_a sink_b meter_a meter_b pair_drain meter_pair vfc_core_probe\n"
+    append deck "xoutput vdd 0 drain_a drain_b en fout vfc_output\ncload fout 0 100f\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "save v(drain_a) v(drain_b) v(sink_a) v(sink_b) i(vmeter_a) i(vmeter_b) i(vmeter_pair)\n"
+    foreach range {fast slow} slow {0 1} {
+        lassign [dict get $core_tran $range] step stop
+        set index 0
+        foreach vg $vgs {
+            append deck "alterparam vg_level = $vg\nalterparam range_slow = $slow\nreset\n"
+            append deck "tran $step $stop\n"
+            append deck "wrdata core_${range}_$index.data v(drain_a) v(drain_b) v(sink_a) v(sink_b) i(vmeter_a) i(vmeter_b) i(vmeter_pair)\n"
+            incr index
+        }
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# the whole converter in the function bench's fixture, at the five inputs on each range
+proc model::converter_deck {fixture} {
+    variable shares
+    variable converter_tran
+    append deck [deck_head "model bench: the whole converter on transistors"]
+    append deck $fixture \n
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nsave v(fout)\n"
+    foreach range {fast slow} slow {0 1} {
+        lassign [dict get $converter_tran $range] step stop
+        foreach share $shares {
+            append deck "alterparam share = $share\nalterparam range_slow = $slow\nreset\n"
+            append deck "tran $step $stop\nwrdata ${range}_$share.data v(fout)\n"
+        }
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# the model in Icarus at the five inputs on each range
+proc model::run_model {folder parameters vin_min} {
+    variable root
+    variable shares
+    set vvp [file join $folder model.vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl vfc_model.sv] [file join $root benches model_tb.sv] 2>@1} message]} {
+        error "iverilog: $message"
+    }
+    set log [file join $folder model.log]
+    if {[catch {exec vvp -n $vvp +vfc_model_params=$parameters +vin_min=$vin_min +span=0.5 > $log 2>@1} message]} {
+        error "the model run failed: $message (see model.log)"
+    }
+    set figures [read_figures $log]
+    set result {}
+    foreach range {fast slow} {
+        dict set result $range [lmap share $shares {
+            set name ${range}_[expr {round(100 * $share)}]_hz
+            if {![dict exists $figures $name]} {
+                error "the model printed no $name"
+            }
+            dict get $figures $name
+        }]
+    }
+    return $result
+}
+
+proc model::say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc model::main {} {
+    global env
+    variable root
+    variable shares
+    variable table_shares
+    variable span
+    variable core_periods
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+    cd $folder
+    set vdd $env(SIGNOFF_VDD)
+    set vin_min [figures::vin_min]
+    set channel [open $env(SIGNOFF_NETLIST)]
+    set netlist [read $channel]
+    close $channel
+
+    # the transistors of the whole converter run beside the blocks
+    write [file join $folder converter.sp] [converter_deck [fixture [file join $root benches fixture.spice] $netlist]]
+    set converter [start $folder converter]
+
+    # shifter
+    write [file join $folder shifter.sp] [shifter_deck $vin_min]
+    finish $folder [start $folder shifter]
+    set waveform [measure::read_wrdata [file join $folder shifter.data]]
+    lassign [fit_shifter [measure::column $waveform v(vin)] [measure::column $waveform v(vg)]] gain offset
+    say shift_gain $gain
+    say shift_offset_mv [expr {1e3 * $offset}]
+
+    # pair, mirrors and multivibrator at the table's inputs
+    set vgs [lmap share $table_shares {expr {$gain * ($vin_min + $span * $share) + $offset}}]
+    write [file join $folder core_probe.spice] [probe_core $netlist]
+    write [file join $folder core.sp] [core_deck $vgs]
+    finish $folder [start $folder core]
+    foreach range {fast slow} {
+        set index 0
+        foreach vg $vgs {
+            set point [core_point [measure::read_wrdata [file join $folder core_${range}_$index.data]] $core_periods]
+            lappend points($range) $point
+            incr index
+        }
+    }
+
+    # the pair's square law, fitted to the sink current, which is the pair's current through
+    # its mirrors, and the mirror ratio. The ratio moves over the span (the mirrors' drains
+    # sit at other voltages than their diodes'), so the pair current of the model is the sink
+    # current over the mean ratio, and its square law is the one that the sinks see.
+    set pair_currents [lmap point $points(fast) {dict get $point pair}]
+    set sink_currents [lmap point $points(fast) {dict get $point is}]
+    lassign [fit_square_law $vgs $sink_currents] sink_beta vth
+    set ratio [fit_ratio $pair_currents $sink_currents]
+    set beta [expr {$sink_beta / $ratio}]
+    say pair_beta_ua_per_v2 [expr {1e6 * $beta}]
+    say pair_vth_mv [expr {1e3 * $vth}]
+    say mirror_ratio $ratio
+    say sink_fit_error_pct [fit_error_pct $vgs $sink_currents $sink_beta $vth]
+    lassign [fit_square_law $vgs $pair_currents] pair_beta pair_vth
+    say pair_fit_error_pct [fit_error_pct $vgs $pair_currents $pair_beta $pair_vth]
+
+    # the multivibrator's tables, with one capacitance on each range, the mean of the
+    # ramps' capacitances
+    foreach range {fast slow} {
+        set capacitances [lmap point $points($range) {dict get $point capacitance}]
+        set c($range) [expr {[tcl::mathop::+ {*}$capacitances] / [llength $capacitances]}]
+        say c_${range}_ff [expr {1e15 * $c($range)}]
+    }
+    # the tables are over the sink current that each run measured, so that where the pair
+    # leaves its square law the model's current, and its frequency, miss the transistors'
+    set table {}
+    foreach fast $points(fast) slow $points(slow) {
+        set is [dict get $fast is]
+        set row [list $is]
+        foreach range {fast slow} point [list $fast $slow] {
+            set swing [dict get $point swing]
+            # the fast range's sink current keys both tables: the slow range's differs by the
+            # sinks' drain voltage alone
+            lappend row $swing [delay [dict get $point period] $c($range) $swing $is]
+        }
+        lappend table $row
+    }
+    set parameters [file join $folder model_parameters.txt]
+    write_parameters $parameters [dict create shift_gain $gain shift_offset $offset pair_beta $beta \
+        pair_vth $vth mirror_ratio $ratio c_fast $c(fast) c_slow $c(slow)] $table
+
+    # the model and the transistors at the five inputs
+    set model [run_model $folder $parameters $vin_min]
+    finish $folder $converter
+    foreach range {fast slow} {
+        set transistors [lmap share $shares {figures::frequency $folder ${range}_$share $vdd}]
+        foreach share $shares m [dict get $model $range] t $transistors {
+            set label ${range}_[expr {round(100 * $share)}]
+            say model_${label}_mhz [expr {$m / 1e6}]
+            say spice_${label}_mhz [expr {$t / 1e6}]
+        }
+        say ${range}_error_pct [error_pct [dict get $model $range] $transistors]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model bench: $message"
+        exit 1
+    }
+}
