@@ -109,7 +109,7 @@ proc model::fixture {path netlist_text} {
             if {[llength $defined] > 0 && [llength [lmap cell $defined {expr {$cell in $cells ? $cell : [continue]}}]] == [llength $defined]} {
                 continue
             }
-            append result "* $line\n$included\n"
+            append result "* from $file\n$included\n"
         } else {
             append result [string map [list \$ROOT $root] $line] \n
         }

@@ -1,0 +1,287 @@
+package require tcltest
+namespace import tcltest::test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model.tcl]
+tcltest::configure -tmpdir [file join [pwd] build tests]
+file mkdir [tcltest::temporaryDirectory]
+
+proc scratch_file {name text} {
+    set path [file join [tcltest::temporaryDirectory] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# an extracted core in miniature: two sinks (one listed source first), a mirror diode, the
+# pair and a multivibrator device on sink_a
+set core_text {* extracted
+.subckt vfc_core vdd vss vg en slow drain_a drain_b
+X0 sink_a xpair_ndrain vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+X1 vss xpair_ndrain sink_b vss sky130_fd_pr__nfet_01v8 w=10 l=1
+X2 xpair_ndrain xpair_ndrain vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+X3 xpair_pdrain vg vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4
+X4 drain_a drain_b sink_a sink_a sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+C0 sink_a vss 1f
+.ends vfc_core
+}
+
+# netlists
+
+test probe-meters {the sinks' and the pair's drains move to the meters, nothing else does} -body {
+    set text [model::probe_core $core_text]
+    list [regexp -line {^X0 meter_a xpair_ndrain vss vss } $text] \
+        [regexp -line {^X1 vss xpair_ndrain meter_b vss } $text] \
+        [regexp -line {^X2 xpair_ndrain xpair_ndrain vss vss } $text] \
+        [regexp -line {^X3 meter_pair vg vss vss } $text] \
+        [regexp -line {^X4 drain_a drain_b sink_a sink_a } $text] \
+        [regexp -line {^C0 sink_a vss 1f$} $text] \
+        [regexp -line {^\.subckt vfc_core_probe vdd vss vg en slow drain_a drain_b sink_a sink_b meter_a meter_b xpair_pdrain meter_pair$} $text] \
+        [regexp -line {^\.ends vfc_core_probe$} $text]
+} -result {1 1 1 1 1 1 1 1}
+
+test probe-no-sink {a core whose sink_b has no sink device fails} -body {
+    model::probe_core [string map {"X1 vss xpair_ndrain sink_b" "X1 vss xpair_ndrain other"} $core_text]
+} -returnCodes error -result {no device of the sink b found in vfc_core}
+
+test probe-no-pair {a core with no pair device on vg fails} -body {
+    model::probe_core [string map {"X3 xpair_pdrain vg" "X3 xpair_pdrain vx"} $core_text]
+} -returnCodes error -result {no device of the pair found in vfc_core}
+
+test probe-no-core {a netlist without vfc_core fails} -body {
+    model::probe_core [string map {vfc_core vfc_other} $core_text]
+} -returnCodes error -result {the netlist holds no vfc_core subcircuit}
+
+test probe-ports {a core with other ports fails} -body {
+    model::probe_core [string map {"drain_a drain_b\n" "drain_b drain_a\n"} $core_text]
+} -returnCodes error -match glob -result {vfc_core has the ports*}
+
+test fixture-cells {the fixture keeps the top level and drops the cells the netlist holds} -body {
+    set netlist ".subckt vfc_shifter vdd vss vin vg\n.ends\n.subckt vfc_output vdd vss drain_a drain_b en fout\n.ends\n"
+    set text [model::fixture [file join $root benches fixture.spice] $netlist]
+    list [regexp -line {^\.subckt vfc vdd} $text] [regexp -line {^\.include} $text] \
+        [regexp -line {^\.subckt vfc_shifter} $text] [regexp -line {^\.param vin_min} $text] \
+        [regexp {\$ROOT} $text]
+} -result {1 0 0 1 0}
+
+# printed figures
+
+test figures-good {name = number lines are read, other lines skipped} -body {
+    set path [scratch_file good.log "Circuit: x\nfast_0_hz = 3.5e+07\n  slow_0_hz=2e6\nno figure here\n"]
+    model::read_figures $path
+} -result {fast_0_hz 3.5e+07 slow_0_hz 2e6}
+
+test figures-garbled {a value that is no number fails} -body {
+    model::read_figures [scratch_file garbled.log "fast_0_hz = 3.5e+0x7\n"]
+} -returnCodes error -match glob -result {*is not a number}
+
+test figures-nan {a nan value fails} -body {
+    model::read_figures [scratch_file nan.log "fast_0_hz = nan\n"]
+} -returnCodes error -match glob -result {*is not a number}
+
+test figures-twice {a name printed twice fails} -body {
+    model::read_figures [scratch_file twice.log "fast_0_hz = 1\nfast_0_hz = 2\n"]
+} -returnCodes error -match glob -result {*printed twice}
+
+test figures-missing {a missing log fails} -body {
+    model::read_figures [file join [tcltest::temporaryDirectory] no_such.log]
+} -returnCodes error -match glob -result {no log*}
+
+# fits
+
+test shifter-known {a shifter with gain 0.98 and offset 0.7 V is read back} -body {
+    set vins {0.1 0.2 0.3 0.4 0.5}
+    lassign [model::fit_shifter $vins [lmap v $vins {expr {0.98 * $v + 0.7}}]] gain offset
+    format "%.4f %.4f" $gain $offset
+} -result {0.9800 0.7000}
+
+test shifter-falling {a vg that falls with vin fails} -body {
+    set vins {0.1 0.2 0.3}
+    model::fit_shifter $vins [lmap v $vins {expr {0.7 - $v}}]
+} -returnCodes error -match glob -result {vg falls as vin rises*}
+
+set law_vgs {0.85 0.95 1.05 1.15 1.25 1.35}
+test square-known {a square law of 60 uA/V2 above 0.45 V is read back, not twice or half} -body {
+    lassign [model::fit_square_law $law_vgs [lmap vg $law_vgs {expr {60e-6 * ($vg - 0.45) ** 2}}]] beta vth
+    format "%.3f %.4f" [expr {1e6 * $beta}] $vth
+} -result {60.000 0.4500}
+
+test square-error {a current that leaves the square law at the top is not fitted onto it} -body {
+    # the top two points held at the third's current, as a pair in triode would
+    set currents [lmap vg $law_vgs {expr {60e-6 * (min($vg, 1.15) - 0.45) ** 2}}]
+    lassign [model::fit_square_law $law_vgs $currents] beta vth
+    expr {[model::fit_error_pct $law_vgs $currents $beta $vth] > 5}
+} -result 1
+
+test square-fit-error-known {the fit error is the worst distance in percent of the last current} -body {
+    format %.3f [model::fit_error_pct {1.0 2.0} {1.1 4.0} 1.0 0.0]
+} -result 2.500
+
+test square-few {two points are too few for a square law} -body {
+    model::fit_square_law {0.9 1.0} {1e-5 2e-5}
+} -returnCodes error -match glob -result {a square law needs three points*}
+
+test square-negative {a negative pair current fails} -body {
+    model::fit_square_law {0.9 1.0 1.1} {1e-5 -2e-5 3e-5}
+} -returnCodes error -match glob -result {*is not positive}
+
+test square-falling {a pair current that falls as vg rises fails} -body {
+    model::fit_square_law {0.9 1.0 1.1} {3e-5 2e-5 1e-5}
+} -returnCodes error -match glob -result {*falls as vg rises}
+
+test ratio-known {sinks at 1.1 times the pair read 1.1} -body {
+    format %.4f [model::fit_ratio {1e-5 2e-5 4e-5} {1.1e-5 2.2e-5 4.4e-5}]
+} -result 1.1000
+
+test ratio-lengths {unequal lists fail} -body {
+    model::fit_ratio {1e-5 2e-5} {1e-5}
+} -returnCodes error -match glob -result {2 pair currents against 1 sink currents}
+
+# a core run in miniature: 10 ns periods, the capacitor a triangle from -0.1 to 0.1 V that
+# falls over the second half of each period, 20 uA in each sink and 18 uA in the pair
+proc core_wave {{periods 10}} {
+    set columns [dict create time {} v(drain_a) {} v(drain_b) {} v(sink_a) {} v(sink_b) {} \
+        i(vmeter_a) {} i(vmeter_b) {} i(vmeter_pair) {}]
+    for {set k 0} {$k <= $periods * 100} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        set phase [expr {fmod($k, 100) / 100.0}]
+        set cap [expr {$phase < 0.5 ? -0.1 + 0.4 * $phase : 0.1 - 0.4 * ($phase - 0.5)}]
+        set drain [expr {$phase < 0.5 ? 0.2 : -0.2}]
+        if {$k % 100 == 0} {
+            set drain 0.0
+        }
+        dict lappend columns time $t
+        dict lappend columns v(drain_a) [expr {1.2 + $drain / 2}]
+        dict lappend columns v(drain_b) [expr {1.2 - $drain / 2}]
+        dict lappend columns v(sink_a) [expr {0.5 + $cap / 2}]
+        dict lappend columns v(sink_b) [expr {0.5 - $cap / 2}]
+        dict lappend columns i(vmeter_a) 20e-6
+        dict lappend columns i(vmeter_b) 20e-6
+        dict lappend columns i(vmeter_pair) 18e-6
+    }
+    return $columns
+}
+
+test core-point-known {period, currents, swing and capacitance of a known run} -body {
+    set point [model::core_point [core_wave]]
+    format "%.3f %.2f %.2f %.4f %.1f" [expr {1e9 * [dict get $point period]}] [expr {1e6 * [dict get $point is]}] \
+        [expr {1e6 * [dict get $point pair]}] [dict get $point swing] [expr {1e15 * [dict get $point capacitance]}]
+} -result {10.000 20.00 18.00 0.2000 500.0}
+
+test core-point-sinks {the sink current is the mean of two unequal sinks, whichever is higher} -body {
+    set wave [core_wave]
+    dict set wave i(vmeter_a) [lmap value [dict get $wave i(vmeter_a)] {expr {30e-6}}]
+    set first [dict get [model::core_point $wave] is]
+    set wave [core_wave]
+    dict set wave i(vmeter_b) [lmap value [dict get $wave i(vmeter_b)] {expr {30e-6}}]
+    format "%.2f %.2f" [expr {1e6 * $first}] [expr {1e6 * [dict get [model::core_point $wave] is]}]
+} -result {25.00 25.00}
+
+test core-point-stopped {a core that makes too few periods fails} -body {
+    model::core_point [core_wave 3]
+} -returnCodes error -match glob -result {the core gave * rising crossings, fewer than*}
+
+test core-point-column {a run without the pair's meter fails} -body {
+    model::core_point [dict remove [core_wave] i(vmeter_pair)]
+} -returnCodes error -match glob -result {waveform has no column i(vmeter_pair)*}
+
+test delay-known {a 10 ns period less a 3 ns ramp of 300 fF over 0.2 V at 20 uA leaves 2 ns} -body {
+    format %.3f [expr {1e9 * [model::delay 10e-9 300e-15 0.2 20e-6]}]
+} -result 2.000
+
+test delay-zero-current {a zero sink current fails} -body {
+    model::delay 10e-9 300e-15 0.2 0.0
+} -returnCodes error -match glob -result {*must be positive}
+
+# comparison
+
+test error-known {the worst of three points in percent of the transistors' last point} -body {
+    format %.3f [model::error_pct {10 21 40} {10 20 40}]
+} -result 2.500
+
+test error-worst-last {a worse point after a better one is picked} -body {
+    format %.3f [model::error_pct {10.2 20 40.8} {10 20 40}]
+} -result 2.000
+
+test error-worst-first {a worse point before a better one is picked} -body {
+    format %.3f [model::error_pct {10.8 20 40.2} {10 20 40}]
+} -result 2.000
+
+test error-sign {a model below the transistors counts as much as one above} -body {
+    list [format %.3f [model::error_pct {10 19 40} {10 20 40}]] [format %.3f [model::error_pct {10 21 40} {10 20 40}]]
+} -result {2.500 2.500}
+
+test error-lengths {unequal point counts fail} -body {
+    model::error_pct {10 20} {10 20 40}
+} -returnCodes error -match glob -result {2 model points against 3 transistor points}
+
+test error-full-zero {a transistor full scale of zero fails} -body {
+    model::error_pct {1 2} {0 0}
+} -returnCodes error -match glob -result {*is not positive}
+
+test error-garbled {a point that is no number fails} -body {
+    model::error_pct {1 x 3} {1 2 3}
+} -returnCodes error -match glob -result {*is no pair of numbers}
+
+test error-empty {no points fail} -body {
+    model::error_pct {} {}
+} -returnCodes error -match glob -result {0 model points against 0 transistor points}
+
+# parameter file and the model itself
+
+test parameters-missing {a parameter file without c_slow is not written} -body {
+    model::write_parameters [file join [tcltest::temporaryDirectory] p.txt] \
+        [dict create shift_gain 1 shift_offset 0.5 pair_beta 1e-4 pair_vth 0.45 mirror_ratio 1 c_fast 2e-13] \
+        {{4e-6 0.2 1e-9 0.2 1e-9} {40e-6 0.2 1e-9 0.2 1e-9}}
+} -returnCodes error -result {no value for c_slow}
+
+test parameters-row {a table point with four values is not written} -body {
+    model::write_parameters [file join [tcltest::temporaryDirectory] p.txt] \
+        [dict create shift_gain 1 shift_offset 0.5 pair_beta 1e-4 pair_vth 0.45 mirror_ratio 1 c_fast 2e-13 c_slow 2e-12] \
+        {{4e-6 0.2 1e-9 0.2}}
+} -returnCodes error -match glob -result {a table point needs 5 values*}
+
+tcltest::testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
+
+# vg = vin + 0.5, 100 uA/V2 above 0.45 V, ratio 2, 200 fF and 2 pF, swing 0.2 V, and a delay
+# of 4 fC over is: at vin = 0.15 V is = 8 uA, so the half period is 5 + 0.5 ns fast and
+# 50 + 0.5 ns slow, and fout is a quarter of its inverse
+test model-known {the model's fout at the bottom of both ranges follows its equations} -constraints icarus -body {
+    set folder [file join [tcltest::temporaryDirectory] model_known]
+    file mkdir $folder
+    set parameters [file join $folder p.txt]
+    model::write_parameters $parameters \
+        [dict create shift_gain 1 shift_offset 0.5 pair_beta 1e-4 pair_vth 0.45 mirror_ratio 2 c_fast 2e-13 c_slow 2e-12] \
+        {{4e-6 0.2 1e-9 0.2 1e-9} {40e-6 0.2 1e-10 0.2 1e-10}}
+    set result [model::run_model $folder $parameters 0.15]
+    format "%.4f %.5f" [expr {[lindex [dict get $result fast] 0] / 1e6}] [expr {[lindex [dict get $result slow] 0] / 1e6}]
+} -result {45.4545 4.95050}
+
+test model-rises {the model's fout rises over the span on both ranges} -constraints icarus -body {
+    set folder [file join [tcltest::temporaryDirectory] model_known]
+    set result [model::run_model $folder [file join $folder p.txt] 0.15]
+    set rising 1
+    foreach range {fast slow} {
+        set points [dict get $result $range]
+        foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+            if {$high <= $low} {set rising 0}
+        }
+    }
+    set rising
+} -result 1
+
+test model-garbled {a garbled parameter file stops the model} -constraints icarus -body {
+    set folder [file join [tcltest::temporaryDirectory] model_known]
+    set parameters [scratch_file garbled_params.txt "shift_gain 1\npair_beta x\n"]
+    model::run_model $folder $parameters 0.15
+} -returnCodes error -match glob -result {the model run failed*}
+
+file delete -force [file join [tcltest::temporaryDirectory] model_known]
+foreach name {good.log garbled.log nan.log twice.log p.txt garbled_params.txt} {
+    file delete -force [file join [tcltest::temporaryDirectory] $name]
+}
+set failed $tcltest::numTests(Failed)
+set passed $tcltest::numTests(Passed)
+tcltest::cleanupTests
+puts "model: $passed passed, $failed failed"
