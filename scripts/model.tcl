@@ -222,6 +222,19 @@ proc model::fit_error_pct {vgs currents beta vth} {
     return [expr {100.0 * $worst / [lindex $currents end]}]
 }
 
+# Median of a list of numbers.
+proc model::median {values} {
+    if {[llength $values] == 0} {
+        error "no values for a median"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
 # Mirror ratio of the sink current to the pair current, least squares through zero.
 proc model::fit_ratio {pair_currents sink_currents} {
     if {[llength $pair_currents] != [llength $sink_currents] || [llength $pair_currents] == 0} {
@@ -506,39 +519,32 @@ proc model::main {} {
         }
     }
 
-    # the pair's square law, fitted to the sink current, which is the pair's current through
-    # its mirrors, and the mirror ratio. The ratio moves over the span (the mirrors' drains
-    # sit at other voltages than their diodes'), so the pair current of the model is the sink
-    # current over the mean ratio, and its square law is the one that the sinks see.
+    # the pair's square law, least squares on the pair current that each run measured, and the
+    # mirror ratio, least squares on the slow range's runs, whose sinks stay in saturation (at
+    # the ss_cold top the fast range's sinks end each ramp in triode and carry less)
     set pair_currents [lmap point $points(fast) {dict get $point pair}]
-    set sink_currents [lmap point $points(fast) {dict get $point is}]
-    lassign [fit_square_law $vgs $sink_currents] sink_beta vth
-    set ratio [fit_ratio $pair_currents $sink_currents]
-    set beta [expr {$sink_beta / $ratio}]
+    lassign [fit_square_law $vgs $pair_currents] beta vth
+    set ratio [fit_ratio $pair_currents [lmap point $points(slow) {dict get $point is}]]
     say pair_beta_ua_per_v2 [expr {1e6 * $beta}]
     say pair_vth_mv [expr {1e3 * $vth}]
+    say pair_fit_error_pct [fit_error_pct $vgs $pair_currents $beta $vth]
     say mirror_ratio $ratio
-    say sink_fit_error_pct [fit_error_pct $vgs $sink_currents $sink_beta $vth]
-    lassign [fit_square_law $vgs $pair_currents] pair_beta pair_vth
-    say pair_fit_error_pct [fit_error_pct $vgs $pair_currents $pair_beta $pair_vth]
 
-    # the multivibrator's tables, with one capacitance on each range, the mean of the
-    # ramps' capacitances
+    # the multivibrator's tables, with one capacitance on each range, the median of the
+    # ramps' capacitances. The tables are over the sink current that the mirrors set, the
+    # ratio times the pair current that each run measured, so that the mirrors' own bends
+    # and the sinks' triode fall into the tables, and a pair that leaves its square law
+    # shows: the model's current is the ratio times the fitted square law.
     foreach range {fast slow} {
-        set capacitances [lmap point $points($range) {dict get $point capacitance}]
-        set c($range) [expr {[tcl::mathop::+ {*}$capacitances] / [llength $capacitances]}]
+        set c($range) [median [lmap point $points($range) {dict get $point capacitance}]]
         say c_${range}_ff [expr {1e15 * $c($range)}]
     }
-    # the tables are over the sink current that each run measured, so that where the pair
-    # leaves its square law the model's current, and its frequency, miss the transistors'
     set table {}
     foreach fast $points(fast) slow $points(slow) {
-        set is [dict get $fast is]
+        set is [expr {$ratio * [dict get $fast pair]}]
         set row [list $is]
         foreach range {fast slow} point [list $fast $slow] {
             set swing [dict get $point swing]
-            # the fast range's sink current keys both tables: the slow range's differs by the
-            # sinks' drain voltage alone
             lappend row $swing [delay [dict get $point period] $c($range) $swing $is]
         }
         lappend table $row

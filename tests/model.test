@@ -130,6 +130,14 @@ test square-falling {a pair current that falls as vg rises fails} -body {
     model::fit_square_law {0.9 1.0 1.1} {3e-5 2e-5 1e-5}
 } -returnCodes error -match glob -result {*falls as vg rises}
 
+test median-odd-even {the median of an odd and of an even count, in any order} -body {
+    list [model::median {3 1 2}] [model::median {4 1 3 2}]
+} -result {2 2.5}
+
+test median-empty {no values fail} -body {
+    model::median {}
+} -returnCodes error -result {no values for a median}
+
 test ratio-known {sinks at 1.1 times the pair read 1.1} -body {
     format %.4f [model::fit_ratio {1e-5 2e-5 4e-5} {1.1e-5 2.2e-5 4.4e-5}]
 } -result 1.1000
