@@ -469,6 +469,16 @@ proc model::run_model {folder parameters vin_min} {
     return $result
 }
 
+# fout of a converter run, or 0 where it stops or never makes the periods to measure; a
+# missing or garbled waveform fails
+proc model::converter_frequency {folder name vdd} {
+    lassign [figures::fout [figures::load $folder $name]] times values
+    if {[catch {measure::frequency $times $values $vdd} frequency]} {
+        return 0.0
+    }
+    return $frequency
+}
+
 proc model::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -557,7 +567,8 @@ proc model::main {} {
     set model [run_model $folder $parameters $vin_min]
     finish $folder $converter
     foreach range {fast slow} {
-        set transistors [lmap share $shares {figures::frequency $folder ${range}_$share $vdd}]
+        # a point where the converter stops counts as 0 Hz, against which the model misses
+        set transistors [lmap share $shares {converter_frequency $folder ${range}_$share $vdd}]
         foreach share $shares m [dict get $model $range] t $transistors {
             set label ${range}_[expr {round(100 * $share)}]
             say model_${label}_mhz [expr {$m / 1e6}]

@@ -236,6 +236,27 @@ test error-empty {no points fail} -body {
     model::error_pct {} {}
 } -returnCodes error -match glob -result {0 model points against 0 transistor points}
 
+test converter-stopped {a converter whose fout stops reads 0 Hz} -body {
+    set folder [file join [tcltest::temporaryDirectory] converter]
+    file mkdir $folder
+    set channel [open [file join $folder flat.data] w]
+    puts $channel "time v(fout)\n0 0\n1e-9 0\n2e-9 0"
+    close $channel
+    model::converter_frequency $folder flat 1.8
+} -result 0.0
+
+test converter-garbled {a garbled converter waveform fails rather than reading 0 Hz} -body {
+    set folder [file join [tcltest::temporaryDirectory] converter]
+    set channel [open [file join $folder garbled.data] w]
+    puts $channel "time v(fout)\n0 0\n1e-9 x"
+    close $channel
+    model::converter_frequency $folder garbled 1.8
+} -returnCodes error -match glob -result {*is not a number}
+
+test converter-missing {a missing converter waveform fails} -body {
+    model::converter_frequency [file join [tcltest::temporaryDirectory] converter] no_such 1.8
+} -returnCodes error -match glob -result {no waveform file*}
+
 # parameter file and the model itself
 
 test parameters-missing {a parameter file without c_slow is not written} -body {
@@ -285,7 +306,7 @@ test model-garbled {a garbled parameter file stops the model} -constraints icaru
     model::run_model $folder $parameters 0.15
 } -returnCodes error -match glob -result {the model run failed*}
 
-file delete -force [file join [tcltest::temporaryDirectory] model_known]
+file delete -force [file join [tcltest::temporaryDirectory] model_known] [file join [tcltest::temporaryDirectory] converter]
 foreach name {good.log garbled.log nan.log twice.log p.txt garbled_params.txt} {
     file delete -force [file join [tcltest::temporaryDirectory] $name]
 }
