@@ -9,17 +9,20 @@
 //   output         fout  = the core divided by two, so that its period is four half periods
 //
 // swing is the change of the timing capacitor's voltage over one half period, and delay is
-// the switching delay of one half period. Both are tables over is, one pair of tables for
-// each range; between two points swing is interpolated linearly in is, and delay as the
-// charge delay * is linearly in is. Past either end of a table swing and that charge
-// hold their end values.
+// the switching delay of one half period: the rest of the half period after the ramp of C
+// over swing at is. Both are tables over is, one pair of tables for each range, measured on
+// the blocks at the corner. On the slow range at the bottom of the span the sinks carry more
+// than the mirror ratio times the pair current, and the capacitor's voltage steps as the
+// switches change over, so that rest comes out negative there. Between two points swing is
+// interpolated linearly in is, and delay as the charge delay * is linearly in is; past
+// either end of a table swing and that charge hold their end values.
 //
 // en low clamps the multivibrator and holds the divide-by-two in reset, so fout is low. When
 // en rises the first half period starts at once, from the clamped state, with fout low.
 // vin and slow are sampled at the start of each half period. Below the pair's threshold the
 // core does not run, and fout stays where it was until the input returns.
 //
-// The values below are the typical corner (tt, 1.8 V, 27 C): see typical_source. Another
+// The values in the task typical are the typical corner (tt, 1.8 V, 27 C). Another
 // corner's fit reaches the model through a parameter file named by the plusarg
 // +vfc_model_params=FILE, which the model bench (scripts/model.tcl) writes, one
 // "name value" a line and one "point is swing_fast delay_fast swing_slow delay_slow" line for
@@ -28,10 +31,6 @@
 module vfc_model (input real vin, input logic en, input logic slow, output logic fout);
 
     localparam int MAX_POINTS = 16;
-
-    // the run that made the typical values
-    localparam string typical_source =
-        "signoff sim signoff/vfc.toml model --corner tt, extracted vfc_core (build/layout/vfc_core.gds)";
 
     real shift_gain;
     real shift_offset;
@@ -47,22 +46,24 @@ module vfc_model (input real vin, input logic en, input logic slow, output logic
     real swing_slow [0:MAX_POINTS-1];
     real delay_slow [0:MAX_POINTS-1];
 
-    // typical values, from the fit at tt
+    // typical values: the fit of the model bench at tt on the extracted core,
+    // signoff sim signoff/vfc.toml model --corner tt (model_parameters.txt of that run)
     task automatic typical;
-        shift_gain = 1.0;
-        shift_offset = 0.5;
-        pair_beta = 7.26e-5;
-        pair_vth = 0.45;
-        mirror_ratio = 1.0;
-        c_fast = 260e-15;
-        c_slow = 2.9e-12;
-        points = 3;
-        is_table[0] = 4e-6;  swing_fast[0] = 0.246; delay_fast[0] = 5.85e-9;
-        swing_slow[0] = 0.246; delay_slow[0] = 5.85e-9;
-        is_table[1] = 18e-6; swing_fast[1] = 0.152; delay_fast[1] = 1.25e-9;
-        swing_slow[1] = 0.152; delay_slow[1] = 1.25e-9;
-        is_table[2] = 40e-6; swing_fast[2] = 0.184; delay_fast[2] = 0.54e-9;
-        swing_slow[2] = 0.184; delay_slow[2] = 0.54e-9;
+        shift_gain = 0.998709997;
+        shift_offset = 0.730033787;
+        pair_beta = 6.28915754e-05;
+        pair_vth = 0.502880788;
+        mirror_ratio = 1.09209072;
+        c_fast = 3.14700312e-13;
+        c_slow = 2.92092463e-12;
+        points = 6;
+        //          is                     swing_fast                delay_fast                swing_slow                delay_slow
+        is_table[0] = 8.41765675e-06; swing_fast[0] = 0.157859254; delay_fast[0] = 1.64815107e-09; swing_slow[0] = 0.340074652; delay_slow[0] = -1.35613891e-08;
+        is_table[1] = 1.49018424e-05; swing_fast[1] = 0.14478347; delay_fast[1] = 1.25540541e-09; swing_slow[1] = 0.31794176; delay_slow[1] = -4.05097385e-09;
+        is_table[2] = 2.29925291e-05; swing_fast[2] = 0.153188888; delay_fast[2] = 8.86397558e-10; swing_slow[2] = 0.310931637; delay_slow[2] = -1.20766491e-09;
+        is_table[3] = 3.26250743e-05; swing_fast[3] = 0.169310095; delay_fast[3] = 6.42614617e-10; swing_slow[3] = 0.312883614; delay_slow[3] = -1.71655599e-10;
+        is_table[4] = 4.37171662e-05; swing_fast[4] = 0.188948726; delay_fast[4] = 4.84465725e-10; swing_slow[4] = 0.32042785; delay_slow[4] = 2.50247405e-10;
+        is_table[5] = 5.6159875e-05; swing_fast[5] = 0.210193745; delay_fast[5] = 3.79979698e-10; swing_slow[5] = 0.331571135; delay_slow[5] = 4.35236858e-10;
     endtask
 
     // a corner's fit from a parameter file; any line it cannot read stops the simulation
