@@ -486,10 +486,6 @@ proc model::say {name value} {
 proc model::main {} {
     global env
     variable root
-    variable shares
-    variable table_shares
-    variable span
-    variable core_periods
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             error "$name is not set"
@@ -503,9 +499,22 @@ proc model::main {} {
     set netlist [read $channel]
     close $channel
 
-    # the transistors of the whole converter run beside the blocks
+    # the transistors of the whole converter run beside the blocks; where anything else
+    # fails, that run is stopped rather than left behind
     write [file join $folder converter.sp] [converter_deck [fixture [file join $root benches fixture.spice] $netlist]]
     set converter [start $folder converter]
+    if {[catch {fit_and_compare $folder $vdd $vin_min $netlist $converter} message options]} {
+        catch {exec kill {*}[pid [lindex $converter 0]]}
+        catch {close [lindex $converter 0]}
+        return -options $options $message
+    }
+}
+
+proc model::fit_and_compare {folder vdd vin_min netlist converter} {
+    variable shares
+    variable table_shares
+    variable span
+    variable core_periods
 
     # shifter
     write [file join $folder shifter.sp] [shifter_deck $vin_min]
