@@ -18,7 +18,7 @@ foreach point 0 0.25 0.5 0.75 1
   alterparam share = $point
   alterparam range_slow = 1
   reset
-  tran 100p 6u
+  tran 100p 4u
   wrdata slow_{$point}.data v(fout)
 end
 .endc

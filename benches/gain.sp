@@ -18,7 +18,7 @@ foreach point 0.1 0.9
   alterparam share = $point
   alterparam range_slow = 1
   reset
-  tran 100p 4u
+  tran 100p 3u
   wrdata slow_{$point}.data v(fout)
 end
 .endc

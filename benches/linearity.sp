@@ -37,7 +37,7 @@ foreach point 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
   alterparam share = $point
   alterparam range_slow = 1
   reset
-  tran 100p 4u
+  tran 100p 3u
   wrdata slow_{$point}.data v(fout)
 end
 .endc
