@@ -1,41 +1,95 @@
 semitone-vfc datasheet
 ======================
 
-semitone-vfc converts an input voltage of 0.5 V span into a CMOS pulse rate of 50% duty, on a fast range and a slow range about ten times lower, for a gated counter to read. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C on SKY130. Every figure in the table below comes from one ``signoff run signoff/vfc.toml``, in which vfc_core is extracted from its drawn layout and vfc_shifter and vfc_output are simulated from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.62 V, 125 C), with high resistance and capacitance at ss and low at ff.
+semitone-vfc is a voltage-to-frequency converter macro for SKY130. It converts an input voltage of 0.5 V span into a CMOS pulse rate of 50% duty, on a fast range and on a slow range about ten times lower, and vfc_counter, a gated counter in SystemVerilog, turns that rate into a code. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C. The converter is a square-law linearised relaxation oscillator after "Integrated voltage-controlled oscillator circuit using single-channel m.o.s. technology" (S. Can and C.A.T. Salama, IEE Journal on Electronic Circuits and Systems, 1978, equations 5 to 9).
 
 Operation
 ---------
 
 The input is lifted by one nfet threshold and drives a square-law pair whose current is mirrored into the two sinks of a source-coupled multivibrator. The multivibrator's swing grows with that current, and its switching delay takes a share of each period that falls as the current rises. The two curvatures balance, so the frequency is close to linear in the input. A squarer and a divide-by-two give fout at half the core rate.
 
-en high runs the converter. en low holds the multivibrator with its timing capacitor shorted and holds fout low, while the bias stays on, so the first period after en rises starts from a defined state. slow high selects the slow range. The input sinks the shifter bias, 0.3 to 0.9 uA over the corners, and is specified from a source of 1 kohm.
+en high runs the converter. en low holds the multivibrator with its timing capacitor shorted and holds fout low, while the bias stays on, so the first period after en rises starts from a defined state. slow high selects the slow range, which switches 42 capacitor units in parallel with the 4 of the fast range.
 
 The shifter is biased from a poly resistor, so its overdrive, and the pair's with it, rises with temperature and the pair current at the top of the span changes less from -40 to 125 C than the mobility would make it. The same resistor makes the bias follow the supply. At tt the pair overdrive at vin_min moves by about 47 mV from 1.62 to 1.98 V, and the full scale by about 6%, a figure worked out in the design review of that change and not measured by any row.
 
+Ports and pins
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - supply of every block
+   * - vss
+     - supply
+     - 0 V
+     - ground and substrate
+   * - vin
+     - input
+     - vin_min to vin_min + 0.5 V
+     - analog input; it sinks the shifter bias, 0.3 to 0.9 uA over the corners
+   * - en
+     - input
+     - CMOS
+     - high runs; low clamps the multivibrator and resets the divider, with the bias left running
+   * - slow
+     - input
+     - CMOS
+     - high selects the slow range
+   * - fout
+     - output
+     - CMOS
+     - pulse output, 50% duty
+
+vin_min is 0.15 V, the parameter ``vin_min`` of ip/vfc.spice. Only vfc_core is drawn. Its pins are labelled on metal in the top cell of build/layout/vfc_core.gds: vg, vss and slow on met2, and vdd, en, drain_a and drain_b on met3.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 125 C
+   * - input
+     - 0.15 to 0.65 V, from a source of 1 kohm or less
+   * - en and slow
+     - rail-to-rail CMOS, edges of 1 ns
+   * - fout load
+     - 100 fF
+   * - counter reference clock
+     - 50 MHz (20 ns)
+
 Characteristics
 ---------------
+
+Every figure of the converter below comes from one whole run of ``signoff run signoff/vfc.toml`` (signoff 1.6c), in which vfc_core is extracted from its drawn layout and vfc_shifter and vfc_output are simulated from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.62 V, 125 C), with high resistance and capacitance at ss and low at ff. The model rows compare vfc_model with the same transistors, and the counter rows are logic.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Condition
+     - Limit
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
      - Unit
-   * - input span
-     - 
-     - 0.15 to 0.65
-     - 0.15 to 0.65
-     - 0.15 to 0.65
-     - 0.15 to 0.65
-     - 0.15 to 0.65
-     - V
    * - fout at vin_min
      - fast range
+     -
      - 37.6
      - 28.7
      - 19.3
@@ -44,6 +98,7 @@ Characteristics
      - MHz
    * - fout at full scale
      - fast range
+     - at least 80
      - 153.9
      - 105.3
      - 81.6
@@ -52,6 +107,7 @@ Characteristics
      - MHz
    * - fout at vin_min
      - slow range
+     -
      - 2.71
      - 1.98
      - 1.69
@@ -60,22 +116,34 @@ Characteristics
      - MHz
    * - fout at full scale
      - slow range
+     -
      - 13.43
      - 12.92
      - 7.09
      - 26.94
      - 13.53
      - MHz
+   * - good points
+     - 5 inputs on each range
+     - at least 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     -
    * - gain ratio
      - fast over slow, 10 to 90%
+     - 8 to 12
      - 10.78
-     - 7.22
+     - 7.21
      - 11.55
      - 9.42
      - 9.83
-     - 
+     -
    * - linearity
      - fast range, 10 to 90%
+     - at most 2
      - 0.12
      - 5.75
      - 0.13
@@ -84,7 +152,8 @@ Characteristics
      - % of full scale
    * - linearity
      - slow range, 10 to 90%
-     - 1.4
+     - at most 2
+     - 1.40
      - 1.62
      - 1.18
      - 0.48
@@ -92,6 +161,7 @@ Characteristics
      - % of full scale
    * - pair overdrive at vin_min
      - lower of line and device
+     - at least 100
      - 158
      - 219
      - 148
@@ -100,6 +170,7 @@ Characteristics
      - mV
    * - duty cycle
      - full scale, fast range
+     - 45 to 55
      - 48.8
      - 48.0
      - 49.2
@@ -108,6 +179,7 @@ Characteristics
      - %
    * - start-up
      - en to a settled period, vin_min, fast range
+     - at most 200
      - 67.1
      - 82.9
      - 49.0
@@ -116,39 +188,196 @@ Characteristics
      - ns
    * - power
      - full scale, fast range
+     - at most 1.5 at tt
      - 0.619
      - 0.408
      - 0.367
      - 1.049
-     - 0.5
+     - 0.500
      - mW
    * - supply current with en low
      - vin_min
+     -
      - 139
      - 86
      - 105
      - 188
      - 145
      - uA
+   * - count error, counter in the loop
+     - 2 us gate, half scale, fast range
+     - at most 1
+     - 0.45
+     - 0.44
+     - 0.71
+     - 0.18
+     - 0.08
+     - counts
+   * - model error
+     - fast range, 5 inputs
+     - at most 3
+     - 0.47
+     - 1.09
+     - 1.00
+     - 0.48
+     - 1.04
+     - % of full scale
+   * - model error
+     - slow range, 5 inputs
+     - at most 3
+     - 0.55
+     - 0.60
+     - 1.06
+     - 0.42
+     - 1.07
+     - % of full scale
    * - temperature coefficient
      - mid-scale, fast range, -40 to 125 C
+     - at most 1500 (stretch)
      - 4038
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - ppm/C
 
-Under mismatch (20 fixed-seed samples at tt) the gain ratio lies between 10.55 and 10.86. With vfc_counter in the loop and a gate of 2 us at half scale, the count lies within 0.08 to 0.71 counts of the frequency measured at the same corner times the gate (``signoff sim signoff/vfc.toml cosim``, with the same netlists).
+Under mismatch (20 fixed-seed samples at tt) the gain ratio lies between 10.56 and 10.85. The counter's own bench, reset test and flow are logic and are given under "Counter".
 
-The fast range bends down over the top quarter of the span at ss_cold, where the multivibrator's sinks end each ramp in triode, so the fast-range linearity and the gain ratio miss their limits of 2% and 8 there. The converter still runs and rises with the input at every point. The note "Fast-range linearity and gain ratio at ss_cold" gives the headroom budget and the attempts, and the note "Fast range stopping at the ss_cold top" how the top of the span was kept running.
+The fast range bends down over the top quarter of the span at ss_cold, where the multivibrator's sinks end each ramp in triode, so the fast-range linearity and the gain ratio miss their limits of 2% and 8 there. The converter still runs and rises with the input at every point. The note "Fast-range linearity and gain ratio at ss_cold" gives the headroom budget from which those two rows are judged out of reach, and the note "Fast range stopping at the ss_cold top" how the top of the span was kept running. The temperature coefficient is a stretch row, printed and not gating.
 
 Transfer curves
 ---------------
 
 .. image:: transfer.png
 
-fout against the input on each range at the five corners, from the function and linearity benches of the same run. The curves were drawn by ``make plots``.
+fout against the input on each range at the five corners, from the function and linearity benches of the whole run.
+
+.. image:: linearity.png
+
+Deviation of each range from its best-fit line over 10 to 90% of the span, in percent of the range's full scale, from the linearity bench of the whole run. The ss_cold curve of the fast range shows the bend at the top of the span.
+
+Start-up
+--------
+
+.. image:: startup.png
+
+fout after en rises with the input at vin_min on the fast range, one trace for each corner, from the startup bench of the whole run. The first period starts from the clamped state, and the start-up figure is the time from en at half the supply to the first rising edge of fout that starts a period within 10% of the settled one.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the period jitter below is an estimate from small-signal noise of the blocks, not a simulation of the running converter. The noise bench (``signoff sim signoff/vfc.toml noise``, schematic) runs .noise on two parts at the bottom and at the top of the span:
+
+* the shifter, the pair and the mirrors with a sink held at 0.3 V, for the noise of the charging current Is, from 10 kHz to 100 GHz;
+* one load at 2 Is plus the aid's tail, with the gates and the wiring on its drain, for the noise of the level at which the off driver switches.
+
+scripts/jitter.tcl averages the current noise over one half period of the core (the window sin(pi f t) / (pi f t)), which moves the whole half period in proportion, and turns the threshold noise into time through the slope of the source ramp, Is over the fast capacitor. Four independent half periods make one fout period. The current noise includes flicker noise from 10 kHz, so the figure is the spread of single periods over a record of about 100 us, and it is dominated by the pair and the mirrors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fout at vin_min
+     - rms period jitter
+     - fout at full scale
+     - rms period jitter
+   * - tt
+     - 37.6 MHz
+     - 49 ps (0.18%)
+     - 153.9 MHz
+     - 9.1 ps (0.14%)
+   * - ss_cold
+     - 28.7 MHz
+     - 65 ps (0.19%)
+     - 105.3 MHz
+     - 10.9 ps (0.11%)
+   * - ss_hot
+     - 19.3 MHz
+     - 90 ps (0.17%)
+     - 81.6 MHz
+     - 17.0 ps (0.14%)
+   * - ff_cold
+     - 76.2 MHz
+     - 25 ps (0.19%)
+     - 275.9 MHz
+     - 4.8 ps (0.13%)
+   * - ff_hot
+     - 37.9 MHz
+     - 50 ps (0.19%)
+     - 134.4 MHz
+     - 11.2 ps (0.15%)
+
+A count over a gate of many periods averages this jitter, so at a 2 us gate it adds far less than the one count of the counter's resolution.
+
+Counter
+-------
+
+vfc_counter (rtl/vfc_counter.sv) counts the rising edges of fout while a gate of gate_cycles reference clocks is open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - reference clock, 50 MHz
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, synchronous release
+   * - start
+     - input
+     - 1
+     - a rising edge opens a gate
+   * - gate_cycles
+     - input
+     - 12
+     - gate length in clk cycles (100 for 2 us)
+   * - fin
+     - input
+     - 1
+     - fout of the converter
+   * - count
+     - output
+     - 16
+     - fin rising edges in the last gate
+   * - done
+     - output
+     - 1
+     - count is valid; cleared at start
+
+A rising edge of start, seen on clk, clears done and holds the fin side in reset for three clk cycles. The gate then opens for gate_cycles clk cycles and is carried into the fin domain by a two-flop synchroniser, where a 2-bit prescaler and a registered carry count fin. After the gate closes, the fin side returns a ready flag through another synchroniser, about four fin periods and two clk cycles later, and count and done are set together. gate_cycles must be held from start until done. A count is within one of the gate time times the frequency of fin.
+
+When fin stops (en low) or is slower than the gate, a timeout of 128 clk cycles after the gate closes freezes the fin side and returns done with the edges seen, adding the gated edges still in the synchroniser, so a fin that stops after the gate is counted in full and a fin stopped for the whole gate reads 0. done therefore follows start by about gate_cycles + 8 clk cycles and up to four fin periods, and by at most gate_cycles + 135 clk cycles (counter bench at tt: 108 cycles for a 100-cycle gate at full scale on the fast range, 235 with fin stopped).
+
+With a 2 us gate the count is 75 at vin_min and 308 at full scale on the fast range at tt. The ranges give about 230 counts of span at tt and 125 at ss_hot, so a longer gate is needed for finer codes: gate_cycles up to 4095 gives 82 us and up to 22,600 counts at ff_cold, within the 16 bits of count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - counter bench: 107 cases over both ranges, four phases of fin against clk and of the gate against fin, gates of 1 to 4095 cycles, a 278 MHz fin, fin stopped by en low, fin slower than the gate, en falling 0.5 to 3.5 fin periods after the gate
+     - 0 failures (limit 0)
+     - ``signoff sim signoff/vfc.toml counter``, Icarus, with vfc_model at tt
+   * - reset test: every input unknown or toggling under reset
+     - 0 output bits unknown after reset (limit 0)
+     - ``signoff sim signoff/vfc.toml reset``, Icarus
+   * - stock OpenROAD flow on sky130hd, clk at 20 ns and fin at 3.0 ns, OpenSTA with a 5% derate
+     - 0 routing and antenna violations; setup slack 0.228 ns slow and 1.976 ns fast; hold slack 0.220 ns slow and 0.101 ns fast
+     - ``signoff sim signoff/vfc.toml flow`` (flow/run.tcl)
+
+fin is constrained at 3.0 ns, the period of 1.1 times the highest full scale of any corner (275.9 MHz at ff_cold) rounded down. doc/counter_flow.rst gives the constraints and corners of the flow.
+
+Model
+-----
+
+vfc_model (rtl/vfc_model.sv) is a timed real-number model of the converter for logic simulation in Icarus. It follows the converter's equations: the shifter's gain and offset, the pair's square law, the mirror ratio, and a half period of C times the swing over Is plus the switching delay, with the swing and the delay as tables over Is for each range. en low clamps it and holds fout low, and fout is the core divided by two. Instantiated with no parameter file it gives the typical corner. The model bench (``signoff sim signoff/vfc.toml model``) fits every parameter at the corner it is given from runs of the shifter and of the extracted vfc_core driven at vg, runs the model at five inputs on each range, runs the whole converter on transistors at the same inputs, and prints the largest difference in percent of each range's full scale. Its figures are the model error rows of the table above.
 
 Layout
 ------
@@ -156,3 +385,5 @@ Layout
 .. image:: layout.png
 
 vfc_core (the pair, its mirrors and the multivibrator) is drawn by layout/vfc_core.tcl and measures 57.4 by 132.6 um. From the bottom: the square-law pair as an ABBA row with dummies, the interdigitated PMOS mirror beside the aid's bias resistor, the interdigitated NMOS mirror with the two sinks, the aid's tail, the drivers in their own deep n-wells and the loads mirrored about the vertical axis with the aid between them, the range switches, then C_fast (four units) and C_slow (42 units) as arrays of equal 5.3 um MIM units, inside a substrate guard ring. signoff/core.toml finds it clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its extraction is what every row above simulates.
+
+The curves of this datasheet are drawn by ``make plots`` from the last whole run, and the layout plot by ``make layout-plot``.

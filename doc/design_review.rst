@@ -41,17 +41,17 @@ The plan of semitone-vfc was reviewed before design work began, and a second rea
      - Planted logic fault. A synchroniser cut to one flop changes nothing in Icarus, which has no metastability.
      - serious
      - The fault is done raised on the fin edge that closes the gate, before the registered carry lands. The counter's timeout path adds a pending carry on the clk side alone, so the fault still reads short.
-     - counter_bench with the fault planted, not built yet (signoff/pending).
+     - counter_bench with the fault planted (fault early_done of signoff/vfc.toml): 8 of the bench's 107 cases read four short under it, and none without it.
    * - 7
      - Planted circuit fault 2. A pair drawn at L = 0.15 um either fails headroom first or bends the square root by less than the model row's 3%.
      - serious
-     - The fault is the PMOS mirror diode as pfet_01v8 at L = 1 um, which puts the pair in triode at the top of the span.
-     - model_fast with the fault planted, not built yet (signoff/pending).
+     - The fault was planned as the PMOS mirror diode alone as pfet_01v8 at L = 1 um. Built that way (schematic and drawn core, clean in DRC and LVS) it moves the mirror ratio from 1.09 to 18, so the sinks carry 430 to 650 uA whatever the pair does and the frequency falls as the input rises. The model is refitted from the faulted blocks at each corner, so only the pair's own square law can show it, and the pair bends off that law by 1.2%: model_fast read 1.37% at tt, and at ss_cold the core stopped at every table point, which fails the bench rather than the row. The function rows see that fault. The planted fault is therefore the whole PMOS mirror, diode and output, drawn as pfet_01v8 at L = 1 um, a slip in the same block. Its higher threshold lowers the pair's drain, the pair's current bends off the square law by 4.0% at ss_cold, and model_fast reads 5.55% there (1.10% at tt).
+     - model_fast with the fault planted (fault mirror_diode_length of signoff/vfc.toml, ``signoff run signoff/vfc.toml --only faults``).
    * - 8
      - Planted layout fault. One missing contact among several in parallel leaves LVS clean.
      - minor
      - The fault removes every contact of one sink's source strip, which opens it.
-     - LVS of the drawn core with the fault planted, not built yet (signoff/pending).
+     - LVS of the drawn core with the fault planted (fault sink_contacts of signoff/core.toml).
    * - 9
      - Power table. The mirror branches carry 4 Is, not 2 Is.
      - minor
@@ -61,7 +61,7 @@ The plan of semitone-vfc was reviewed before design work began, and a second rea
      - The counter never returns done when fin is stopped (en low) or slower than the gate, because the fin side never sees the gate change.
      - serious
      - In the clk domain, done is cleared at start, and a timeout of 128 clk cycles after the gate closes resets the fin side and returns done with the count seen so far (0 when fin is stopped).
-     - counter_bench, not built yet (signoff/pending names both cases).
+     - counter_bench: cases stopped_fast, stopped_slow and stopped_long_gate (en low for the whole gate, count 0) and slower_gate_fifth and slower_gate_four_fifths (done with the edges seen). The bench also found that a fin stopping within two fin periods after the gate was counted two short (note "Counter short when fin stops after the gate"), which the timeout path now corrects.
    * - S2
      - overdrive_bottom can pass with less than 0.1 V of real overdrive, because the delay bends the fast range down at the top and moves the line's zero below the pair's threshold.
      - serious
@@ -136,7 +136,7 @@ Before the aid was built, a reviewer who had no part in the design read only the
      - The aid's tail has no headroom at ss_cold, so the aid fades there and the model must treat it as corner-dependent.
      - serious
      - Accepted. The tail is a long nfet_01v8 mirror in triode at ss_cold, and the model's swing and delay tables are fitted at each corner.
-     - The model bench, not built yet (signoff/pending).
+     - model_fast and model_slow (bench model), whose tables are fitted at each corner from the extracted core with its aid.
    * - R4
      - No cell or bench defines the aid's bias, and a self-biased one without start-up stays off.
      - serious

@@ -1,12 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/model.tcl
-# The model bench, a signoff command bench: at the corner that signoff gives it, it runs the
-# blocks of the converter, fits the parameters of rtl/vfc_model.sv from them, runs the model in
-# Icarus and the whole converter on transistors at the same five inputs on each range, and
-# prints the model's error in percent of each range's full scale. Any failed simulation, fit
-# or comparison stops it with a non-zero exit.
-#
-# Needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, as signoff sets them.
+# usage: tclsh scripts/model.tcl, as the model bench of signoff, which sets SIGNOFF_HEADER,
+# SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD
+# Fits rtl/vfc_model.sv to the blocks at one corner and prints its error against the transistors.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here figures.tcl]

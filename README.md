@@ -29,7 +29,9 @@ The converter is a square-law linearised relaxation oscillator after the v.c.o. 
 
 vin_min is the parameter `vin_min` of ip/vfc.spice.
 
-vfc_counter (rtl/vfc_counter.sv) counts the rising edges of fout while a gate of gate_cycles reference clocks is open. The gate is opened and closed in the clk domain and carried into the fin domain by a two-flop synchroniser, and a 2-bit prescaler with a registered carry keeps the fin domain short. When fin stops (en low) or is slower than the gate, a timeout of 128 clk cycles after the gate closes returns done with the edges seen so far.
+vfc_counter (rtl/vfc_counter.sv) counts the rising edges of fout while a gate of gate_cycles reference clocks is open. The gate is opened and closed in the clk domain and carried into the fin domain by a two-flop synchroniser, and a 2-bit prescaler with a registered carry keeps the fin domain short. When fin stops (en low) or is slower than the gate, a timeout of 128 clk cycles after the gate closes returns done with the edges seen, including those still in the synchroniser.
+
+vfc_model (rtl/vfc_model.sv) is a timed real-number model of the converter for Icarus, with the same ports as vfc. The counter's bench runs around it.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -43,14 +45,14 @@ vfc_counter (rtl/vfc_counter.sv) counts the rising edges of fout while a gate of
 
 ## Results
 
-The figures below are from one `signoff run signoff/vfc.toml` of this design (signoff 1.6c), in which vfc_core is extracted from its drawn layout (build/layout/vfc_core.gds, with its wiring capacitance) and vfc_shifter and vfc_output are simulated from their schematics with junction areas and estimated wire loads. The counter row comes from `signoff sim signoff/vfc.toml cosim` on the same design, because that run was made without the counter built. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C) and ff_hot (ff, 1.62 V, 125 C, low R and C). vin_min is 0.15 V.
+The figures below are from one `signoff run signoff/vfc.toml` of this design (signoff 1.6c), in which vfc_core is extracted from its drawn layout (build/layout/vfc_core.gds, with its wiring capacitance) and vfc_shifter and vfc_output are simulated from their schematics with junction areas and estimated wire loads. The model rows compare vfc_model, fitted at each corner, with those transistors, and the counter's bench, reset test and flow are logic, run once. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C) and ff_hot (ff, 1.62 V, 125 C, low R and C). vin_min is 0.15 V.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | good points, 5 inputs on each range | at least 10 | 10 | 10 | 10 | 10 | 10 | met |
 | fout at full scale, fast range | at least 80 MHz | 153.9 | 105.3 | 81.6 | 275.9 | 134.4 | met |
-| gain ratio, fast over slow | 8 to 12 | 10.78 | 7.22 | 11.55 | 9.42 | 9.83 | missed at ss_cold |
-| gain ratio under mismatch, 20 samples at tt | 8 to 12 | 10.55 to 10.86 | | | | | met |
+| gain ratio, fast over slow | 8 to 12 | 10.78 | 7.21 | 11.55 | 9.42 | 9.83 | missed at ss_cold |
+| gain ratio under mismatch, 20 samples at tt | 8 to 12 | 10.56 to 10.85 | | | | | met |
 | linearity, fast range | at most 2% of full scale | 0.12 | 5.75 | 0.13 | 0.44 | 0.19 | missed at ss_cold |
 | linearity, slow range | at most 2% of full scale | 1.40 | 1.62 | 1.18 | 0.48 | 0.55 | met |
 | pair overdrive at vin_min | at least 100 mV | 158 | 219 | 148 | 190 | 193 | met |
@@ -58,9 +60,16 @@ The figures below are from one `signoff run signoff/vfc.toml` of this design (si
 | start-up at vin_min | at most 200 ns | 67.1 | 82.9 | 49.0 | 39.8 | 56.0 | met |
 | power at full scale | at most 1.5 mW at tt | 0.619 | | | | | met |
 | counter in the loop, 2 us gate | at most 1 count | 0.45 | 0.44 | 0.71 | 0.18 | 0.08 | met |
+| model against transistors, fast range | at most 3% of full scale | 0.47 | 1.09 | 1.00 | 0.48 | 1.04 | met |
+| model against transistors, slow range | at most 3% of full scale | 0.55 | 0.60 | 1.06 | 0.42 | 1.07 | met |
+| counter bench around the model | 0 failures | 0 | | | | | met |
+| counter outputs unknown after reset | 0 | 0 | | | | | met |
+| counter routing and antenna violations | 0 | 0 | | | | | met |
+| counter setup slack, slow and fast | at least 0 ns | 0.228 and 1.976 | | | | | met |
+| counter hold slack, slow and fast | at least 0 ns | 0.220 and 0.101 | | | | | met |
 | temperature coefficient at mid-scale (stretch) | at most 1500 ppm/C | 4038 | | | | | missed, gates nothing |
 
-The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. At ss_cold the fast range bends down over the top quarter of the span, because the multivibrator's sinks end each ramp in triode at 1.62 V and -40 C. The converter runs there at every input, but the fast-range linearity and the gain ratio miss their limits, and the note "Fast-range linearity and gain ratio at ss_cold" in doc/failures/ gives the headroom budget from which those two rows are judged out of reach. The model rows and the counter's bench, reset test and flow are not built yet. signoff/pending lists every row that is not met and every part that is not built, so the last line of `signoff run signoff/vfc.toml` is `SIGNOFF OPEN`, not `SIGNOFF PASS`: the converter is not signed off.
+The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. At ss_cold the fast range bends down over the top quarter of the span, because the multivibrator's sinks end each ramp in triode at 1.62 V and -40 C. The converter runs there at every input, but the fast-range linearity and the gain ratio miss their limits, and the note "Fast-range linearity and gain ratio at ss_cold" in doc/failures/ gives the headroom budget from which those two rows are judged out of reach. Planted circuit fault 1 (the slow switches on the inverted range signal) cannot be judged while gain_ratio fails without it. signoff/pending lists every row and fault that is not met, so the last line of `signoff run signoff/vfc.toml` is `SIGNOFF OPEN`, not `SIGNOFF PASS`: the converter is not signed off.
 
 signoff/core.toml checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, the planted layout fault, and the full scale of the whole converter with the extracted core (81.6 MHz at ss_hot, the least of the five corners). The core measures 57.4 by 132.6 um (7611 um2) and is plotted in doc/layout.png.
 
@@ -77,7 +86,7 @@ Two commands do all the set-up on a fresh machine and run the design:
 
 `make blocks` runs the design benches of the shifter and pair (bench bias) and of the output stage (bench output) at every corner, and `make plots` redraws doc/transfer.png from the last whole signoff run, and installs gnuplot where it is missing. `make layout` draws vfc_core in Magic into build/layout/vfc_core.gds, which signoff/core.toml checks for DRC, LVS and extraction, and `make layout-plot` redraws doc/layout.png from it.
 
-`make crossings` runs the shortest bench of each block (bias, swing and output) at the crossings of the specification's ranges, outside CI, and writes the results table of "Corner crossings" in doc/. `make patches` checks that every planted fault in tests/faults/ still applies to the design, and `make check` runs it first.
+`make flow` runs the counter's stock OpenROAD flow and its timing into build/flow, as the flow bench does. `make crossings` runs the shortest bench of each block (bias, swing and output) at the crossings of the specification's ranges, outside CI, and writes the results table of "Corner crossings" in doc/. `make patches` checks that every planted fault in tests/faults/ still applies to the design, and `make check` runs it first.
 
 The project needs `signoff`, the sign-off command of this machine, on PATH, and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in signoff/pending. The set-up script installs tclsh, Icarus Verilog and ngspice from Debian where they are missing. The layout needs Magic and KLayout on PATH, which it does not install.
 
@@ -87,10 +96,12 @@ The project needs `signoff`, the sign-off command of this machine, on PATH, and 
 |---|---|
 | ip/ | one hand-written SPICE subcircuit for each block, and the top level vfc |
 | layout/ | the Magic script that draws vfc_core with the kit's device generators |
-| rtl/ | vfc_counter and its d_cosim wrapper |
-| benches/ | plain ngspice decks, one for each measurement, the fixture they share, and benches.toml, the cells and benches that every configuration of the converter includes |
-| scripts/ | the waveform measurements that the benches print their figures with, the judge of the crossing runs, the plot scripts and the set-up script |
+| rtl/ | vfc_counter, its d_cosim wrapper, and vfc_model, the real-number model of the converter |
+| tb/ | the counter's self-checking bench and its reset test, in Icarus |
+| flow/ | the script, configuration and constraints of the counter's stock OpenROAD flow |
+| benches/ | plain ngspice decks, one for each measurement, the fixture they share, the model's own Icarus bench, and benches.toml, the cells and benches that every configuration of the converter includes |
+| scripts/ | the waveform measurements that the benches print their figures with, the model bench, the Icarus runner of the logic benches, the jitter estimate, the judge of the crossing runs, the plot scripts and the set-up script |
 | signoff/ | the sign-off configurations of the converter and of the drawn core, the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
 | tests/ | tests of the measurements and of the crossings judge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review, the swing study, the corner crossings, the datasheet, the plot of the drawn core and one note for each design failure |
+| doc/ | the datasheet with its plots, the design review, the swing study, the corner crossings, the counter's flow, the plot of the drawn core and one note for each design failure |
