@@ -10,7 +10,7 @@ foreach point 0 0.25 0.5 0.75 1
   alterparam share = $point
   alterparam range_slow = 0
   reset
-  tran 50p 500n
+  tran 50p 400n
   wrdata fast_{$point}.data v(fout)
 end
 

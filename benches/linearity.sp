@@ -29,7 +29,7 @@ foreach point 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
   alterparam share = $point
   alterparam range_slow = 0
   reset
-  tran 50p 500n
+  tran 50p 350n
   wrdata fast_{$point}.data v(fout)
 end
 
