@@ -93,7 +93,7 @@ Every figure of the converter below comes from one whole run of ``signoff run si
      - 37.6
      - 28.7
      - 19.3
-     - 76.2
+     - 76.1
      - 37.9
      - MHz
    * - fout at full scale
@@ -136,19 +136,19 @@ Every figure of the converter below comes from one whole run of ``signoff run si
      - fast over slow, 10 to 90%
      - 8 to 12
      - 10.78
-     - 7.21
+     - 7.20
      - 11.55
-     - 9.42
-     - 9.83
+     - 9.43
+     - 9.82
      -
    * - linearity
      - fast range, 10 to 90%
      - at most 2
      - 0.12
-     - 5.75
-     - 0.13
-     - 0.44
-     - 0.19
+     - 5.78
+     - 0.12
+     - 0.52
+     - 0.21
      - % of full scale
    * - linearity
      - slow range, 10 to 90%
@@ -166,7 +166,7 @@ Every figure of the converter below comes from one whole run of ``signoff run si
      - 219
      - 148
      - 190
-     - 193
+     - 194
      - mV
    * - duty cycle
      - full scale, fast range
@@ -297,7 +297,7 @@ scripts/jitter.tcl averages the current noise over one half period of the core (
      - 81.6 MHz
      - 17.0 ps (0.14%)
    * - ff_cold
-     - 76.2 MHz
+     - 76.1 MHz
      - 25 ps (0.19%)
      - 275.9 MHz
      - 4.8 ps (0.13%)

@@ -51,11 +51,11 @@ The figures below are from one `signoff run signoff/vfc.toml` of this design (si
 |---|---|---|---|---|---|---|---|
 | good points, 5 inputs on each range | at least 10 | 10 | 10 | 10 | 10 | 10 | met |
 | fout at full scale, fast range | at least 80 MHz | 153.9 | 105.3 | 81.6 | 275.9 | 134.4 | met |
-| gain ratio, fast over slow | 8 to 12 | 10.78 | 7.21 | 11.55 | 9.42 | 9.83 | missed at ss_cold |
+| gain ratio, fast over slow | 8 to 12 | 10.78 | 7.20 | 11.55 | 9.43 | 9.82 | missed at ss_cold |
 | gain ratio under mismatch, 20 samples at tt | 8 to 12 | 10.56 to 10.85 | | | | | met |
-| linearity, fast range | at most 2% of full scale | 0.12 | 5.75 | 0.13 | 0.44 | 0.19 | missed at ss_cold |
+| linearity, fast range | at most 2% of full scale | 0.12 | 5.78 | 0.12 | 0.52 | 0.21 | missed at ss_cold |
 | linearity, slow range | at most 2% of full scale | 1.40 | 1.62 | 1.18 | 0.48 | 0.55 | met |
-| pair overdrive at vin_min | at least 100 mV | 158 | 219 | 148 | 190 | 193 | met |
+| pair overdrive at vin_min | at least 100 mV | 158 | 219 | 148 | 190 | 194 | met |
 | duty cycle at full scale | 45 to 55% | 48.8 | 48.0 | 49.2 | 48.4 | 49.0 | met |
 | start-up at vin_min | at most 200 ns | 67.1 | 82.9 | 49.0 | 39.8 | 56.0 | met |
 | power at full scale | at most 1.5 mW at tt | 0.619 | | | | | met |
