@@ -394,7 +394,7 @@ proc model::shifter_deck {vin_min} {
 
 # the core driven at its vg port, with the output stage as its drain load, at each vg on
 # each range
-proc model::core_deck {vgs} {
+proc model::core_deck {vgs range} {
     variable core_tran
     append deck [deck_head "model bench: pair, mirrors and multivibrator, driven at vg"]
     append deck ".include core_probe.spice\n"
@@ -406,33 +406,30 @@ proc model::core_deck {vgs} {
     append deck "xoutput vdd 0 drain_a drain_b en fout vfc_output\ncload fout 0 100f\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     append deck "save v(drain_a) v(drain_b) v(sink_a) v(sink_b) i(vmeter_a) i(vmeter_b) i(vmeter_pair)\n"
-    foreach range {fast slow} slow {0 1} {
-        lassign [dict get $core_tran $range] step stop
-        set index 0
-        foreach vg $vgs {
-            append deck "alterparam vg_level = $vg\nalterparam range_slow = $slow\nreset\n"
-            append deck "tran $step $stop\n"
-            append deck "wrdata core_${range}_$index.data v(drain_a) v(drain_b) v(sink_a) v(sink_b) i(vmeter_a) i(vmeter_b) i(vmeter_pair)\n"
-            incr index
-        }
+    set slow [expr {$range eq "slow"}]
+    lassign [dict get $core_tran $range] step stop
+    set index 0
+    foreach vg $vgs {
+        append deck "alterparam vg_level = $vg\nalterparam range_slow = $slow\nreset\n"
+        append deck "tran $step $stop\n"
+        append deck "wrdata core_${range}_$index.data v(drain_a) v(drain_b) v(sink_a) v(sink_b) i(vmeter_a) i(vmeter_b) i(vmeter_pair)\n"
+        incr index
     }
     append deck ".endc\n.end\n"
     return $deck
 }
 
 # the whole converter in the function bench's fixture, at the five inputs on each range
-proc model::converter_deck {fixture} {
-    variable shares
+proc model::converter_deck {fixture range shares} {
     variable converter_tran
     append deck [deck_head "model bench: the whole converter on transistors"]
     append deck $fixture \n
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nsave v(fout)\n"
-    foreach range {fast slow} slow {0 1} {
-        lassign [dict get $converter_tran $range] step stop
-        foreach share $shares {
-            append deck "alterparam share = $share\nalterparam range_slow = $slow\nreset\n"
-            append deck "tran $step $stop\nwrdata ${range}_$share.data v(fout)\n"
-        }
+    set slow [expr {$range eq "slow"}]
+    lassign [dict get $converter_tran $range] step stop
+    foreach share $shares {
+        append deck "alterparam share = $share\nalterparam range_slow = $slow\nreset\n"
+        append deck "tran $step $stop\nwrdata ${range}_$share.data v(fout)\n"
     }
     append deck ".endc\n.end\n"
     return $deck
@@ -494,18 +491,32 @@ proc model::main {} {
     set netlist [read $channel]
     close $channel
 
-    # the transistors of the whole converter run beside the blocks; where anything else
-    # fails, that run is stopped rather than left behind
-    write [file join $folder converter.sp] [converter_deck [fixture [file join $root benches fixture.spice] $netlist]]
-    set converter [start $folder converter]
-    if {[catch {fit_and_compare $folder $vdd $vin_min $netlist $converter} message options]} {
-        catch {exec kill {*}[pid [lindex $converter 0]]}
-        catch {close [lindex $converter 0]}
+    # The transistors of the whole converter run beside the blocks, the fast range in one
+    # run and each slow-range point in a run of its own, because those are the longest.
+    # Where anything else fails, these runs are stopped rather than left behind.
+    variable shares
+    set fixture [fixture [file join $root benches fixture.spice] $netlist]
+    set groups [list fast $shares]
+    foreach share $shares {
+        lappend groups slow $share
+    }
+    set converters {}
+    set index 0
+    foreach {range group} $groups {
+        write [file join $folder converter_$index.sp] [converter_deck $fixture $range $group]
+        lappend converters [start $folder converter_$index]
+        incr index
+    }
+    if {[catch {fit_and_compare $folder $vdd $vin_min $netlist $converters} message options]} {
+        foreach converter $converters {
+            catch {exec kill {*}[pid [lindex $converter 0]]}
+            catch {close [lindex $converter 0]}
+        }
         return -options $options $message
     }
 }
 
-proc model::fit_and_compare {folder vdd vin_min netlist converter} {
+proc model::fit_and_compare {folder vdd vin_min netlist converters} {
     variable shares
     variable table_shares
     variable span
@@ -522,8 +533,20 @@ proc model::fit_and_compare {folder vdd vin_min netlist converter} {
     # pair, mirrors and multivibrator at the table's inputs
     set vgs [lmap share $table_shares {expr {$gain * ($vin_min + $span * $share) + $offset}}]
     write [file join $folder core_probe.spice] [probe_core $netlist]
-    write [file join $folder core.sp] [core_deck $vgs]
-    finish $folder [start $folder core]
+    set cores {}
+    foreach range {fast slow} {
+        write [file join $folder core_$range.sp] [core_deck $vgs $range]
+        lappend cores [start $folder core_$range]
+    }
+    foreach core $cores {
+        if {[catch {finish $folder $core} message options]} {
+            foreach other $cores {
+                catch {exec kill {*}[pid [lindex $other 0]]}
+                catch {close [lindex $other 0]}
+            }
+            return -options $options $message
+        }
+    }
     foreach range {fast slow} {
         set index 0
         foreach vg $vgs {
@@ -569,7 +592,9 @@ proc model::fit_and_compare {folder vdd vin_min netlist converter} {
 
     # the model and the transistors at the five inputs
     set model [run_model $folder $parameters $vin_min]
-    finish $folder $converter
+    foreach converter $converters {
+        finish $folder $converter
+    }
     foreach range {fast slow} {
         # a point where the converter stops counts as 0 Hz, against which the model misses
         set transistors [lmap share $shares {converter_frequency $folder ${range}_$share $vdd}]
