@@ -45,7 +45,7 @@ The plan of semitone-vfc was reviewed before design work began, and a second rea
    * - 7
      - Planted circuit fault 2. A pair drawn at L = 0.15 um either fails headroom first or bends the square root by less than the model row's 3%.
      - serious
-     - The fault was planned as the PMOS mirror diode alone as pfet_01v8 at L = 1 um. Built that way (schematic and drawn core, clean in DRC and LVS) it moves the mirror ratio from 1.09 to 18, so the sinks carry 430 to 650 uA whatever the pair does and the frequency falls as the input rises. The model is refitted from the faulted blocks at each corner, so only the pair's own square law can show it, and the pair bends off that law by 1.2%: model_fast read 1.37% at tt, and at ss_cold the core stopped at every table point, which fails the bench rather than the row. The function rows see that fault. The planted fault is therefore the whole PMOS mirror, diode and output, drawn as pfet_01v8 at L = 1 um, a slip in the same block. Its higher threshold lowers the pair's drain, the pair's current bends off the square law by 4.0% at ss_cold, and model_fast reads 5.55% there (1.10% at tt).
+     - The fault was planned as the PMOS mirror diode alone as pfet_01v8 at L = 1 um. Built that way (schematic and drawn core, clean in DRC and LVS) it moves the mirror ratio from 1.09 to 18, so the sinks carry 430 to 650 uA whatever the pair does and the frequency falls as the input rises. The model is refitted from the faulted blocks at each corner, so only the pair's own square law can show it, and the pair bends off that law by 1.2%: model_fast read 1.37% at tt, and at ss_cold the core stopped at every table point, which fails the bench rather than the row (``signoff sim signoff/vfc.toml model`` at tt and ss_cold in a patched copy, extracted core). The function rows see that fault. The planted fault is therefore the whole PMOS mirror, diode and output, drawn as pfet_01v8 at L = 1 um, a slip in the same block. Its higher threshold lowers the pair's drain, the pair's current bends off the square law by 4.0% at ss_cold, and model_fast reads 5.55% there (1.10% at tt), in the faults check of ``signoff run signoff/vfc.toml --only faults`` on the extracted core.
      - model_fast with the fault planted (fault mirror_diode_length of signoff/vfc.toml, ``signoff run signoff/vfc.toml --only faults``).
    * - 8
      - Planted layout fault. One missing contact among several in parallel leaves LVS clean.
