@@ -8,24 +8,6 @@ source [file join $here measure.tcl]
 
 namespace eval jitter {}
 
-# figures printed by a deck as "name = number"
-proc jitter::printed {path} {
-    if {![file exists $path]} {
-        error "no run log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set figures {}
-    foreach {-> name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $text] {
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "$path: $name is '$value', not a number"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
 proc jitter::figure {figures name} {
     if {![dict exists $figures $name]} {
         error "the noise bench printed no $name"
@@ -76,7 +58,7 @@ proc jitter::period_rms {half_period current current_rms threshold_rms capacitan
 }
 
 proc jitter::report {folder fout_bottom_mhz fout_top_mhz} {
-    set figures [printed [file join $folder run.log]]
+    set figures [measure::read_figures [file join $folder run.log]]
     set capacitance [expr {1e-15 * [figure $figures fast_ff]}]
     puts [format "%-8s %10s %10s %12s %12s %12s" point is_ua fout_mhz period_ns jitter_ps jitter_ppm]
     foreach point {0 1} fout_mhz [list $fout_bottom_mhz $fout_top_mhz] {

@@ -46,6 +46,32 @@ proc measure::read_wrdata {path} {
     return $columns
 }
 
+# printed figures
+
+# The "name = number" lines of a simulator's or the model's log, as a dict; fails on a name
+# given twice, or a value that is no number.
+proc measure::read_figures {path} {
+    if {![file exists $path]} {
+        error "no log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$path: $name = '$value' is not a number"
+            }
+            if {[dict exists $figures $name]} {
+                error "$path: $name is printed twice"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
 # Returns the named column of a waveform dict, or fails.
 proc measure::column {columns name} {
     if {![dict exists $columns $name]} {

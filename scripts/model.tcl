@@ -112,32 +112,6 @@ proc model::fixture {path netlist_text} {
     return $result
 }
 
-# printed figures
-
-# The "name = number" lines of a simulator's or the model's log, as a dict; fails on a name
-# given twice, or a value that is no number.
-proc model::read_figures {path} {
-    if {![file exists $path]} {
-        error "no log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "$path: $name = '$value' is not a number"
-            }
-            if {[dict exists $figures $name]} {
-                error "$path: $name is printed twice"
-            }
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
 # fits
 
 # vg = gain * vin + offset, least squares
@@ -447,7 +421,7 @@ proc model::run_model {folder parameters vin_min} {
     if {[catch {exec vvp -n $vvp +vfc_model_params=$parameters +vin_min=$vin_min +span=0.5 > $log 2>@1} message]} {
         error "the model run failed: $message (see model.log)"
     }
-    set figures [read_figures $log]
+    set figures [measure::read_figures $log]
     set result {}
     foreach range {fast slow} {
         dict set result $range [lmap share $shares {

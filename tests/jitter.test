@@ -71,7 +71,7 @@ test jitter-report-good {a noise run of known figures gives its jitter table} -b
 
 test jitter-report-garbled {a figure that is not a number fails} -body {
     jitter::report [file join $cases garbled] 40 160
-} -returnCodes error -match glob -result {*threshold_rms_uv_0 is 'nan', not a number}
+} -returnCodes error -match glob -result {*threshold_rms_uv_0 = 'nan' is not a number}
 
 test jitter-report-missing {a run without the threshold noise of the top fails} -body {
     jitter::report [file join $cases missing] 40 160
@@ -79,7 +79,7 @@ test jitter-report-missing {a run without the threshold noise of the top fails} 
 
 test jitter-report-no-log {a folder without a run log fails} -body {
     jitter::report [file join $cases absent] 40 160
-} -returnCodes error -match glob -result {no run log*}
+} -returnCodes error -match glob -result {no log*}
 
 test jitter-report-fout {a point without a frequency fails} -body {
     jitter::report [file join $cases good] 0 160

@@ -69,23 +69,23 @@ test fixture-cells {the fixture keeps the top level and drops the cells the netl
 
 test figures-good {name = number lines are read, other lines skipped} -body {
     set path [scratch_file good.log "Circuit: x\nfast_0_hz = 3.5e+07\n  slow_0_hz=2e6\nno figure here\n"]
-    model::read_figures $path
+    measure::read_figures $path
 } -result {fast_0_hz 3.5e+07 slow_0_hz 2e6}
 
 test figures-garbled {a value that is no number fails} -body {
-    model::read_figures [scratch_file garbled.log "fast_0_hz = 3.5e+0x7\n"]
+    measure::read_figures [scratch_file garbled.log "fast_0_hz = 3.5e+0x7\n"]
 } -returnCodes error -match glob -result {*is not a number}
 
 test figures-nan {a nan value fails} -body {
-    model::read_figures [scratch_file nan.log "fast_0_hz = nan\n"]
+    measure::read_figures [scratch_file nan.log "fast_0_hz = nan\n"]
 } -returnCodes error -match glob -result {*is not a number}
 
 test figures-twice {a name printed twice fails} -body {
-    model::read_figures [scratch_file twice.log "fast_0_hz = 1\nfast_0_hz = 2\n"]
+    measure::read_figures [scratch_file twice.log "fast_0_hz = 1\nfast_0_hz = 2\n"]
 } -returnCodes error -match glob -result {*printed twice}
 
 test figures-missing {a missing log fails} -body {
-    model::read_figures [file join [tcltest::temporaryDirectory] no_such.log]
+    measure::read_figures [file join [tcltest::temporaryDirectory] no_such.log]
 } -returnCodes error -match glob -result {no log*}
 
 # fits
