@@ -1,16 +1,8 @@
 package require Tcl 8.6
 
-namespace eval flowreport {}
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
 
-proc flowreport::read_text {path} {
-    if {![file exists $path]} {
-        error "no report $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace eval flowreport {}
 
 # the value on the last line that matches, as a whole number
 proc flowreport::last_count {text pattern what} {

@@ -75,7 +75,7 @@ foreach file {6_final.odb 6_final.gds 6_final.v 6_final.spef} {
 
 # routing and antenna violations
 if {[catch {
-    set route [flowreport::read_text [file join $logs 5_2_route.log]]
+    set route [measure::read_text [file join $logs 5_2_route.log] report]
     set violations [expr {[flowreport::route_violations $route] + [flowreport::antenna_violations $route]}]
 } message]} {
     fail $message
@@ -93,7 +93,7 @@ foreach corner {slow fast} {
         fail "OpenSTA failed at the $corner corner, see $report"
     }
     if {[catch {
-        set text [flowreport::read_text $report]
+        set text [measure::read_text $report report]
         dict set slack setup $corner [flowreport::worst_slack $text max]
         dict set slack hold $corner [flowreport::worst_slack $text min]
     } message]} {

@@ -5,17 +5,25 @@ namespace eval measure {
     namespace export *
 }
 
+# files
+
+# the whole text of a file, or an error that names what was missing
+proc measure::read_text {path what} {
+    if {![file exists $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # waveform files
 
 # Reads a file written by ngspice's wrdata with wr_singlescale and wr_vecnames
 # set, and returns a dict from each column name to its list of values.
 proc measure::read_wrdata {path} {
-    if {![file exists $path]} {
-        error "no waveform file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "waveform file"]
 
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 2} {
@@ -51,12 +59,7 @@ proc measure::read_wrdata {path} {
 # The "name = number" lines of a simulator's or the model's log, as a dict; fails on a name
 # given twice, or a value that is no number.
 proc measure::read_figures {path} {
-    if {![file exists $path]} {
-        error "no log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path log]
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {

@@ -6,7 +6,7 @@ source [file join $root flow reports.tcl]
 set cases [file join $root tests cases flow]
 
 proc case {name} {
-    flowreport::read_text [file join $::cases $name]
+    measure::read_text [file join $::cases $name] report
 }
 
 # routing log
