@@ -2,6 +2,7 @@ multivibrator swing and switching delay against sink current
 .include $ROOT/ip/vfc.spice
 .include $ROOT/ip/vfc_pair.spice
 .include $ROOT/ip/vfc_multivibrator.spice
+.include $ROOT/ip/vfc_wellbias.spice
 
 .param range=0
 
@@ -19,7 +20,8 @@ renable enable_source en 1k
 vslow slow_source 0 {range*vdd}
 rslow slow_source slow 1k
 
-xdut vdd 0 sink_a sink_b slow en drain_a drain_b vfc_multivibrator
+xdut vdd 0 sink_a sink_b slow en load_well drain_a drain_b vfc_multivibrator
+xwellbias vdd 0 load_well vfc_wellbias
 
 * the output stage as the drain load, and the wiring of the drawn core
 xoutput vdd 0 drain_a drain_b en fout vfc_output

@@ -1,10 +1,12 @@
-.subckt vfc_multivibrator vdd vss sink_a sink_b slow en drain_a drain_b
+.subckt vfc_multivibrator vdd vss sink_a sink_b slow en load_well drain_a drain_b
 
 * loads
 * 16 um for the full scale at ss_hot. 20 um stops the core at mid-scale at ff_hot and
 * at full scale at ss_cold, 13 um leaves ss_hot under 80 MHz with the drawn wiring.
-xload_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xload_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* their n-well is forward-biased from load_well, which lowers their threshold where the
+* supply is short, at ss_cold, and far less at 125 c
+xload_a drain_a drain_a vdd load_well sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xload_b drain_b drain_b vdd load_well sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * drivers
 * 2.5 uA/um at full scale. 40 um against 32 lowers vgs at ss_cold and brings the gain ratio of
@@ -74,8 +76,9 @@ xslow42 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
 * enable clamp
 * while en is low, drain_b is held at vdd so that driver a conducts, and the capacitor is shorted,
-* so the first ramp after en rises starts at zero rather than at a full load vsg
-xclamp drain_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* so the first ramp after en rises starts at zero rather than at a full load vsg.
+* the clamp shares the loads' well.
+xclamp drain_b en vdd load_well sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshort sink_a en sink_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regeneration aid
