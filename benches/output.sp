@@ -23,7 +23,7 @@ rsource_a source_a drain_a 5k
 rsource_b source_b drain_b 5k
 
 ven en_source 0 pulse(0 {vdd} {enable_time} 1n 1n 1 2)
-ren en_source en 1k
+ren en_source en 50
 
 xdut vdd 0 drain_a drain_b en fout vfc_output
 cload fout 0 100f

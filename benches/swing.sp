@@ -16,9 +16,9 @@ xsink_b sink_b mirror 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 p
 
 * enable and range
 venable enable_source 0 pwl(0 0 2n 0 3n {vdd})
-renable enable_source en 1k
+renable enable_source en 50
 vslow slow_source 0 {range*vdd}
-rslow slow_source slow 1k
+rslow slow_source slow 50
 
 xdut vdd 0 sink_a sink_b slow en load_well drain_a drain_b vfc_multivibrator
 xwellbias vdd 0 load_well vfc_wellbias
