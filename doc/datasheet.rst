@@ -33,7 +33,7 @@ Ports and pins
    * - vin
      - input
      - vin_min to vin_min + 0.5 V
-     - analog input; it sinks the shifter bias, 0.3 to 0.9 uA over the corners
+     - analog input; it sinks the shifter bias, 0.3 to 0.7 uA over the corners
    * - en
      - input
      - CMOS
