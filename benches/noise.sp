@@ -4,6 +4,9 @@ noise of the charging current and of the switching threshold, for a period jitte
 
 .param share=0
 
+* klu breaks .noise, so the sparse solver is asked for by name
+.option sparse
+
 vsupply vdd 0 {vdd}
 
 * shifter and pair, the sink current sensed by a noiseless ccvs in volts per ampere
@@ -58,9 +61,15 @@ foreach point 0 1
   echo "load_drain_v_$point = $&drain_v"
 
   * from 10 khz, a gate of 100 us, to 100 ghz
-  noise v(sink_noise) vsource dec 20 10k 100g
+  noise v(sink_noise) vsource dec 20 10k 100g 1
   let current_rms_na = 1e9 * onoise_total
   echo "current_rms_na_$point = $&current_rms_na"
+
+  * share of the shifter's bias resistor, body and heads
+  let body = onoise_total_r.xshifter.xres.x0.rbody
+  let head = onoise_total_r.xshifter.xres.x0.rhead
+  let resistor_rms_na = 1e9 * sqrt(body * body + head * head)
+  echo "bias_resistor_rms_na_$point = $&resistor_rms_na"
   setplot previous
   wrdata current_noise_$point onoise_spectrum
 
