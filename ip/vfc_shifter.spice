@@ -8,8 +8,8 @@
 * and both run near 0.02 uA/um, where vdsat is under 0.1 v
 xref bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=57.6 l=4 nf=4 ad=8.35 as=12.53 pd=58.76 ps=88.14
 * res_high_po, because ngspice drops both the temperature coefficient and the noise of
-* res_xhigh_po. l=350 keeps the pair current at the top of the span within 1% of the
-* earlier bias at every corner.
+* the 2 kohm/sq poly resistor. l=350 keeps the pair current at the top of the span within
+* 1% of the earlier bias at every corner.
 xres bias vss vss sky130_fd_pr__res_high_po_0p35 l=350
 * wire load estimate
 cbias bias vss 3f
