@@ -176,11 +176,18 @@ proc measure::rail_to_rail {times values vdd {from 0.0}} {
 # times the supply, in watts; current is the ngspice branch current (negative
 # when the source delivers).
 proc measure::power {times values current vdd {count 4}} {
+    lassign [last_periods $times $values $vdd $count] first last
+    return [expr {-$vdd * [mean $times $current $first $last]}]
+}
+
+# Start and end of the last count whole periods of the output, from rising
+# edges at half of vdd.
+proc measure::last_periods {times values vdd {count 4}} {
     set edges [crossings $times $values [expr {$vdd / 2.0}] rise]
     if {[llength $edges] < $count + 1} {
         error "[llength $edges] rising edges, fewer than the [expr {$count + 1}] needed"
     }
-    return [expr {-$vdd * [mean $times $current [lindex $edges end-$count] [lindex $edges end]]}]
+    return [list [lindex $edges end-$count] [lindex $edges end]]
 }
 
 # Mean of a current between two times, by the trapezoid rule.
@@ -207,6 +214,32 @@ proc measure::mean {times values from to} {
         set previous_value $value
     }
     return [expr {$sum / ($to - $from)}]
+}
+
+# Largest value between two times, with both ends interpolated.
+proc measure::peak {times values from to} {
+    if {$to <= $from} {
+        error "the window from $from to $to is empty"
+    }
+    if {[lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "the waveform does not cover $from to $to"
+    }
+    set result ""
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time >= $from && $previous_time <= $to && $time > $previous_time} {
+            foreach edge [list [expr {max($previous_time, $from)}] [expr {min($time, $to)}]] {
+                set share [expr {($edge - $previous_time) / double($time - $previous_time)}]
+                set level [expr {$previous_value + $share * ($value - $previous_value)}]
+                if {$result eq "" || $level > $result} {
+                    set result $level
+                }
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $result
 }
 
 # Time from the enable edge to the first rising edge that starts a period

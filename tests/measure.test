@@ -167,6 +167,27 @@ test mean-outside {a window past the waveform fails} -body {
     measure::mean {0 1 2} {0 1 2} 1 3
 } -returnCodes error -match glob -result {the waveform does not cover*}
 
+test last-periods-known {the last four periods of a 100 MHz square run from its rising edges} -body {
+    lassign [square 100e6 0.5 60e-9] times values
+    lmap time [measure::last_periods $times $values 1.8] {format %.2f [expr {1e9 * $time}]}
+} -result {10.01 50.01}
+
+test peak-inside {a peak between samples of the window is found} -body {
+    measure::peak {0 1 2 3 4} {0 1 3 1 0} 0.5 3.5
+} -result 3.0
+
+test peak-ends {a window that cuts a ramp takes the interpolated end} -body {
+    format %.2f [measure::peak {0 4} {0 4} 1 2.5]
+} -result 2.50
+
+test peak-before {a peak before the window is left out} -body {
+    measure::peak {0 1 2 3 4} {5 1 2 1 0} 1 4
+} -result 2.0
+
+test peak-outside {a window past the waveform fails} -body {
+    measure::peak {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {the waveform does not cover*}
+
 test startup-known {start is the first edge of a settled period} -body {
     lassign [startup_wave] times values
     format %.3f [expr {1e9 * [measure::startup $times $values 1.8 5e-9]}]
