@@ -348,9 +348,12 @@ proc model::finish {folder run} {
     }
 }
 
-proc model::deck_head {title} {
+proc model::deck_head {title {netlist ""}} {
     global env
-    return "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+    if {$netlist eq ""} {
+        set netlist $env(SIGNOFF_NETLIST)
+    }
+    return "$title\n.include $env(SIGNOFF_HEADER)\n.include $netlist\n"
 }
 
 # the shifter, vg against vin, through the fixture's 1 kohm
