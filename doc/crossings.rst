@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The corners of the specification pair each process with one supply, one temperature and one corner of the resistors and capacitors. The crossings are the other combinations that the ranges of the specification allow. Before the corners count as closed, the shortest bench of each block runs once at six crossing corners. Bench bias covers vfc_shifter and vfc_pair, bench swing covers vfc_multivibrator alone, and bench output covers vfc_output. The crossings have a configuration of their own outside signoff/, crossings/crossings.toml, which includes the project's cells and benches and none of the locked rows, so CI never runs it and it does not change the verdict of signoff/vfc.toml. ``make crossings`` runs the three benches there and writes the table below with scripts/crossings.tcl, and fails while any check is missed.
+The corners of the specification pair each process with one supply, one temperature and one corner of the resistors and capacitors. The crossings are the other combinations that the ranges of the specification allow. Before the corners count as closed, the shortest bench of each block runs once at seven crossing corners. Bench bias covers vfc_shifter and vfc_pair, bench swing covers vfc_multivibrator alone, and bench output covers vfc_output. The crossings have a configuration of their own outside signoff/, crossings/crossings.toml, which includes the project's cells and benches and none of the locked rows, so CI never runs it and it does not change the verdict of signoff/vfc.toml. ``make crossings`` runs the three benches there and writes the table below with scripts/crossings.tcl, and fails while any check is missed.
 
 Corners
 -------
@@ -24,6 +24,9 @@ Corners
    * - ff_highrc_cold, ff_highrc_hot
      - fast devices with high resistance and capacitance
      - Each end of temperature takes the supply that the specification pairs with it for fast devices. The highest supply and cold give the fastest core, the highest drain levels and the largest shifter bias. The lowest supply and hot give the least loop gain at the bottom of the span.
+   * - ff_hot_high
+     - fast devices and hot at the highest supply
+     - The junctions of the loads' forward-biased well leak most here. The wells bench runs at this corner in signoff/behaviour.toml.
 
 The passive corners matter to two of the benches. Bench bias has no resistor or capacitor of the kit, so its figures at a passive crossing equal those of the device corner at the same supply and temperature. Bench swing carries the MIM timing capacitors, and bench output the poly resistor that biases the squarer.
 

@@ -100,7 +100,7 @@ The project needs `signoff`, the sign-off command of this machine, on PATH, and 
 | tb/ | the counter's self-checking bench and its reset test, in Icarus |
 | flow/ | the script, configuration and constraints of the counter's stock OpenROAD flow |
 | benches/ | plain ngspice decks, one for each measurement, the fixture they share, the model's own Icarus bench, and benches.toml, the cells and benches that every configuration of the converter includes |
-| scripts/ | the waveform measurements that the benches print their figures with, the model bench, the Icarus runner of the logic benches, the jitter estimate, the judge of the crossing runs, the plot scripts and the set-up script |
+| scripts/ | the waveform measurements that the benches print their figures with, the model bench, the wells bench, the Icarus runner of the logic benches, the jitter estimate, the judge of the crossing runs, the plot scripts and the set-up script |
 | signoff/ | the sign-off configurations of the converter and of the drawn core, the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
 | tests/ | tests of the measurements and of the crossings judge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
