@@ -335,16 +335,20 @@ proc model::start {folder deck} {
 proc model::finish {folder run} {
     lassign $run channel deck
     read $channel
-    if {[catch {close $channel} message]} {
-        error "ngspice $deck.sp failed: $message (see $deck.log)"
-    }
-    set channel [open [file join $folder $deck.log]]
-    set log [read $channel]
-    close $channel
-    foreach pattern {{(?i)^\s*error\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)no such vector}} {
-        if {[regexp -line -- $pattern $log line]} {
-            error "ngspice $deck.sp: [string trim $line] (see $deck.log)"
+    set failed [catch {close $channel} message]
+
+    # the log names the cause where there is one, so it is read before the exit status
+    set path [file join $folder $deck.log]
+    if {[file exists $path]} {
+        set log [measure::read_text $path log]
+        foreach pattern {{(?i)timestep too small.*$} {(?i)^\s*error\M.*$} {(?i)simulation\(s\) aborted.*$} {(?i)no such vector.*$}} {
+            if {[regexp -line -- $pattern $log line]} {
+                error "ngspice $deck.sp: [string trim $line] (see $deck.log)"
+            }
         }
+    }
+    if {$failed} {
+        error "ngspice $deck.sp failed: $message (see $deck.log)"
     }
 }
 

@@ -257,6 +257,37 @@ test converter-missing {a missing converter waveform fails} -body {
     model::converter_frequency [file join [tcltest::temporaryDirectory] converter] no_such 1.8
 } -returnCodes error -match glob -result {no waveform file*}
 
+# running the simulators
+
+proc fake_run {folder deck log code} {
+    set channel [open [file join $folder $deck.log] w]
+    puts -nonewline $channel $log
+    close $channel
+    return [list [open |[list sh -c "exit $code"] r] $deck]
+}
+
+test finish-timestep {a run that stops on its timestep names it, not only its exit status} -body {
+    set folder [file join [tcltest::temporaryDirectory] finish]
+    file mkdir $folder
+    model::finish $folder [fake_run $folder stopped \
+        "Reference value :  1.0e-10\rReference value :  1.1e-10doAnalyses: TRAN:  Timestep too small; time = 1.1e-10\ntran simulation(s) aborted\n" 1]
+} -returnCodes error -result {ngspice stopped.sp: Timestep too small; time = 1.1e-10 (see stopped.log)}
+
+test finish-status {a run that fails with a clean log still fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] finish]
+    model::finish $folder [fake_run $folder crashed "Circuit: x\n" 1]
+} -returnCodes error -match glob -result {ngspice crashed.sp failed: *}
+
+test finish-error-line {an error line in the log of a run that exits cleanly fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] finish]
+    model::finish $folder [fake_run $folder wrong "Circuit: x\nError: no such vector v(y)\n" 0]
+} -returnCodes error -result {ngspice wrong.sp: Error: no such vector v(y) (see wrong.log)}
+
+test finish-clean {a clean run passes} -body {
+    set folder [file join [tcltest::temporaryDirectory] finish]
+    model::finish $folder [fake_run $folder clean "Circuit: x\nNo. of Data Rows : 10\n" 0]
+} -result {}
+
 # parameter file and the model itself
 
 test parameters-missing {a parameter file without c_slow is not written} -body {
@@ -306,7 +337,8 @@ test model-garbled {a garbled parameter file stops the model} -constraints icaru
     model::run_model $folder $parameters 0.15
 } -returnCodes error -match glob -result {the model run failed*}
 
-file delete -force [file join [tcltest::temporaryDirectory] model_known] [file join [tcltest::temporaryDirectory] converter]
+file delete -force [file join [tcltest::temporaryDirectory] model_known] [file join [tcltest::temporaryDirectory] converter] \
+    [file join [tcltest::temporaryDirectory] finish]
 foreach name {good.log garbled.log nan.log twice.log p.txt garbled_params.txt} {
     file delete -force [file join [tcltest::temporaryDirectory] $name]
 }
