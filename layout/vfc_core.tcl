@@ -6,7 +6,7 @@ set pmirror_row {diode out out diode}
 set nmirror {w 60 l 1 nf 6}
 set nmirror_row {a b diode b diode a diode a b}
 set driver {w 40 l 0.15 nf 8}
-set load {w 16 l 0.15 nf 8 odd top even bottom}
+set load {w 16 l 0.15 nf 8 odd bottom even top}
 set switch {w 20 l 0.15 nf 4 odd middle even bottom}
 set clamp {w 2 l 0.15 nf 1}
 set short {w 4 l 0.15 nf 1}
@@ -17,6 +17,10 @@ set tail_row {tail tail tail diode diode tail tail tail}
 set bias_resistor {l 260 w 0.35 segments 17}
 set top_diode {w 2 l 1 nf 1}
 set top_resistor {l 40 w 0.35}
+set reference {w 100 l 0.15 nf 10}
+set well_top {l 12 w 0.35}
+set well_bottom {l 13 w 2.65}
+set well_sink {l 28 w 0.35}
 
 # timing capacitors in equal square units
 set mim_unit 5.3
@@ -24,6 +28,10 @@ set fast_units 4
 set fast_rows 2
 set slow_units 42
 set slow_rows 7
+
+# load well decoupling, one column of units
+set decap_unit 5.3
+set decap_units 4
 
 # the extraction counts m4 over a mim as m4 to m3 coupling on top of the mim itself, so each
 # unit's top plate contact is kept narrow
@@ -87,6 +95,13 @@ proc via2 {x y {reach h}} {
 proc via3 {x y} {
     square $x $y 0.32
     sky130::via3_draw
+}
+
+# m2 to m4, with enough m3 between for its least area
+proc via23 {x y} {
+    via2 $x $y v
+    via3 $x $y
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
 }
 
 proc mcon {x y} {
@@ -348,6 +363,7 @@ mos short sky130_fd_pr__pfet_01v8 $short
 mos aid sky130_fd_pr__nfet_01v8_lvt [row_size $aid_unit $aid_row]
 mos tail sky130_fd_pr__nfet_01v8 [row_size $tail_unit $tail_row]
 mos top_diode sky130_fd_pr__pfet_01v8 $top_diode
+mos reference sky130_fd_pr__pfet_01v8 $reference
 
 # three buses cross the aid's short strips, which leaves room only for vias reaching sideways
 dict set geometry aid reach h
@@ -373,7 +389,8 @@ set y_pmirror [expr {$y_pair + [reach pair] + $gap + [reach pmirror]}]
 set y_nmirror [expr {$y_pmirror + [reach pmirror] + $gap + [reach nmirror]}]
 set dnwell [expr {[geo driver_a ringy] + 0.585 + 1.03}]
 set y_driver [expr {$y_nmirror + [reach nmirror] + $gap + $dnwell + 0.4}]
-set y_load [expr {$y_driver + $dnwell + 0.4 + [reach load_a]}]
+# the loads' well is on load_well, not on the deep n-wells' vdd, so nwell.7 keeps it 4.5 clear
+set y_load [expr {$y_driver + $dnwell + 4.5 + [reach load_a]}]
 set load_reach [expr {max([reach load_a], [reach clamp])}]
 set switch_reach [expr {max([reach switch_a], [reach short])}]
 set y_switch [expr {$y_load + $load_reach + $gap + $switch_reach}]
@@ -583,18 +600,16 @@ mcon $x_res $y
 via1 $x_res $y v
 vwire m2 $x_res [lindex $vss_ties 0] $y 0.26
 
-# loads mirrored over the drivers, the enable clamp between them
+# loads mirrored over the drivers, the enable clamp between them, all in one n-well on load_well
 put load_a -$xd $y_load
 put load_b $xd $y_load 1
 put clamp 0 $y_load
 foreach side {a b} sign {-1 1} {
     set name load_$side
-    set outer [expr {$sign < 0 ? "left" : "right"}]
     set nf [geo $name nf]
     set x_diode [expr {$sign * ($xd - [geo $name ringx] - 0.6)}]
     set y [bus $name [contact $name even] [seq 0 $nf 2] [expr {$sign * $x_vdd}] {*}[expr {$side eq "a" ? [strip clamp 0] : ""}]]
     set y_vdd_load($side) $y
-    tie $name $outer $y
     via2 [expr {$sign * $x_vdd}] $y
     set y [bus $name [contact $name odd] [seq 1 $nf 2] [expr {$sign * $x_drain}] $x_diode {*}[expr {$side eq "b" ? [strip clamp 1] : ""}]]
     set y_drain_load($side) $y
@@ -606,7 +621,6 @@ foreach side {a b} sign {-1 1} {
 }
 via1 [strip clamp 0] $y_vdd_load(a) v
 via1 [strip clamp 1] $y_drain_load(b) v
-tie clamp left $y_vdd_load(a)
 gates clamp top {0} $x_en
 gates clamp bottom {0}
 via1 $x_en [pady clamp top]
@@ -615,15 +629,100 @@ vwire m3 -$x_vdd $y_vdd_low $y_vdd_load(a)
 vwire m3 $x_vdd $y_vdd_low $y_vdd_load(b)
 pin vdd m3 -$x_vdd $y_pmirror
 
+# the loads' well, tied along the top of the rings at both ends and at the clamp
+set well [geo load_a well]
+set reach [expr {max([reach load_a], [reach clamp])}]
+rect nwell [expr {[edge load_a left] - $well}] [expr {$y_load - $reach}] [expr {[edge load_b right] + $well}] [expr {$y_load + $reach}]
+set y_load_well [edge load_a top]
+set x_load_well [expr {[edge load_b right] - 0.5}]
+tie load_a top [expr {[edge load_a left] + 0.5}]
+tie clamp top 0
+tie load_b top $x_load_well
+
+# load well bias beside the pmos mirror. the reference diode shares the mirror's vdd bus and
+# well, and the iso_pw resistor's own n-well ring and deep n-well join that well on vdd.
+set nf [geo reference nf]
+set lane [expr {0.3 * [geo reference w]}]
+set x_reference [expr {[edge pmirror left] - [geo pmirror well] - [geo reference well] - [geo reference ringx]}]
+put reference $x_reference [expr {$y_vdd_low + $lane}]
+bus reference -$lane [seq 0 $nf 2]
+set x_diode [expr {[edge reference left] - 0.6}]
+set y [bus reference $lane [seq 1 $nf 2] $x_diode]
+gate_join reference $x_diode
+via1 $x_diode $y
+tie reference left $y_vdd_low
+
+# lower leg. the generator contacts its ends 0.22 beyond l, and puts its ring 0.72 and its
+# n-well 1.43 beside w.
+set length [dict get $well_bottom l]
+set width [dict get $well_bottom w]
+set x_iso [expr {[edge reference left] - [geo reference well] - $width / 2.0 - 1.43}]
+set y_iso $y_pmirror
+place [generated sky130_fd_pr__res_iso_pw [list l $length w $width]] $x_iso $y_iso
+set y_reference [expr {$y_iso - $length / 2.0 - 0.2175}]
+set y_iso_top [expr {$y_iso + $length / 2.0 + 0.2175}]
+set x [expr {$x_iso - $width / 2.0 - 0.715}]
+mcon $x $y_vdd_low
+via1 $x $y_vdd_low
+hwire m1 $x_diode [expr {$x_iso + $width / 2.0 - 0.2}] $y_reference
+set x_iso_via [expr {$x_iso - $width / 2.0 + 0.6}]
+via1 $x_iso_via $y_reference
+via1 $x_iso_via $y_iso_top
+
+# upper leg, its far end on the vdd bus, under a column of decoupling units whose bottom
+# plates meet the vdd wire at -x_vdd
+set x_decap [expr {-$x_vdd + 0.2 + $decap_unit / 2.0 + 0.93}]
+set x_plate [expr {$x_decap - 0.73}]
+set x_link [expr {$x_decap + $decap_unit / 2.0 + 1.55}]
+set length [dict get $well_top l]
+set width [dict get $well_top w]
+set y [expr {$y_vdd_low + $length / 2.0 + 1.0}]
+place [generated sky130_fd_pr__res_high_po_0p35 [list l $length w $width nx 1]] $x_decap $y
+via1 $x_decap $y_vdd_low v
+set y_link [expr {$y + $length / 2.0 + 1.0}]
+via1 $x_decap $y_link v
+set y_ring [expr {$y + $length / 2.0 + 2.645}]
+mcon $x_decap $y_ring
+via1 $x_decap $y_ring v
+vwire m2 $x_decap $y_ring [lindex $vss_ties 1] 0.26
+
+# load_well joins the legs at y_link, which falls between two rows of units, and runs up to
+# the loads in m4
+vwire m2 $x_iso_via $y_iso_top $y_link 0.26
+hwire m2 $x_decap $x_iso_via $y_link 0.26
+set cell [generated sky130_fd_pr__cap_mim_m3_1 [list w $decap_unit l $decap_unit ccov [format %.3g [expr {100.0 * $mim_contact / ($decap_unit - 0.4)}]]]]
+set height [expr {$decap_unit + 0.4}]
+set y_decap [expr {$y_link + 0.6 - ($decap_units / 2) * ($height + 1.2)}]
+for {set j 0} {$j < $decap_units} {incr j} {
+    place $cell $x_decap [expr {$y_decap + $height / 2.0 + $j * ($height + 1.2)}]
+}
+via23 $x_link $y_link
+hwire m4 $x_plate $x_link $y_link 0.4
+vwire m4 $x_plate [expr {$y_decap + $height / 2.0}] $y_load_well $mim_contact
+via23 $x_plate $y_load_well
+hwire m2 $x_plate $x_load_well $y_load_well 0.26
+
+# sink resistor outside the upper leg, reference at its lower end and vss at its upper end
+set length [dict get $well_sink l]
+set width [dict get $well_sink w]
+set x [expr {$x_decap - 3.1}]
+set y [expr {$y_reference + $length / 2.0 + 1.0}]
+place [generated sky130_fd_pr__res_high_po_0p35 [list l $length w $width nx 1]] $x $y
+via1 $x $y_reference v
+hwire m2 $x $x_iso_via $y_reference 0.26
+set y [expr {$y + $length / 2.0 + 1.0}]
+hwire m1 -$x_ring $x $y 0.3
+foreach x [list -$x_ring [expr {$x - $width / 2.0 - 0.565}]] {
+    mcon $x $y
+}
+
 # second aid bias branch, a p diode beside load b into a straight resistor beside the snake.
 # magic extracts a straight resistor at its drawn length, while no snake on the 5 nm grid
 # extracts at exactly 40.
 set length [dict get $top_resistor l]
 set width [dict get $top_resistor w]
-set x_branch [expr {$xd + [geo load_b ringx] + 0.6 + [geo top_diode ringx]}]
+set x_branch [expr {[edge load_b right] + [geo load_b well] + 1.27 + [geo top_diode well] + [geo top_diode ringx]}]
 put top_diode $x_branch $y_load
-set well [geo top_diode well]
-rect nwell [expr {$xd + [geo load_b ringx]}] [expr {[edge top_diode bottom] - $well}] [edge top_diode left] [expr {[edge top_diode top] + $well}]
 via1 [strip top_diode 0] $y_vdd_load(b) v
 tie top_diode right $y_vdd_load(b)
 set x_branch_res [expr {$x_res + $ring_x + 1.2 + $width / 2.0 + 0.565}]
@@ -666,15 +765,19 @@ foreach side {a b} sign {-1 1} {
 lappend vss_ties [expr {$y_switch + [geo switch_a lane]}]
 hwire m2 $x_join(a) $x_join(b) [expr {$y_switch - [geo switch_a lane]}] 0.26
 pin slow m2 0 [expr {$y_switch - [geo switch_a lane]}]
-tie short bottom 0
-tie clamp top 0
-vwire m2 0 [edge clamp top] [edge short bottom] 0.26
 gates short top {0} $x_en
 gates short bottom {0}
 via1 $x_en [pady short top]
 via2 $x_en [pady short top]
 vwire m3 $x_en [pady clamp top] [pady short top]
 pin en m3 $x_en [expr {([pady clamp top] + [pady short top]) / 2.0}]
+
+# the short's vdd well, tied from the clamp's source across the loads' well
+set x [strip clamp 0]
+tie short bottom $x
+via2 $x [edge short bottom] v
+via2 $x $y_vdd_load(a) v
+vwire m3 $x $y_vdd_load(a) [edge short bottom] 0.3
 
 # c_fast from sink_a to sink_b, and c_slow above it from slow_a to slow_b
 lassign [capacitor $fast_units $fast_rows $y_fast -$x_sink $x_sink] low high
