@@ -384,6 +384,8 @@ Layout
 
 .. image:: layout.png
 
-vfc_core (the pair, its mirrors and the multivibrator) is drawn by layout/vfc_core.tcl and measures 57.4 by 132.6 um. From the bottom: the square-law pair as an ABBA row with dummies, the interdigitated PMOS mirror beside the aid's bias resistor, the interdigitated NMOS mirror with the two sinks, the aid's tail, the drivers in their own deep n-wells and the loads mirrored about the vertical axis with the aid between them, the range switches, then C_fast (four units) and C_slow (42 units) as arrays of equal 5.3 um MIM units, inside a substrate guard ring. signoff/core.toml finds it clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its extraction is what every row above simulates.
+vfc_core (the pair, its mirrors, the multivibrator and the load well bias) is drawn by layout/vfc_core.tcl and measures 57.4 by 136.7 um. From the bottom: the square-law pair as an ABBA row with dummies, the interdigitated PMOS mirror between the load well bias on its left and the aid's bias resistor on its right, the interdigitated NMOS mirror with the two sinks, the aid's tail, the drivers in their own deep n-wells with the aid between them, the loads mirrored about the vertical axis with the enable clamp between them, the range switches, then C_fast (four units) and C_slow (42 units) as arrays of equal 5.3 um MIM units, inside a substrate guard ring. The loads and the clamp share one n-well on load_well, which is kept at least 4.5 um from the drivers' deep n-wells and 1.27 um from every n-well on vdd, and is tied to load_well along the top of the load rings at both ends and at the clamp. The load well bias is the reference pfet in the mirror's n-well, the iso_pw lower leg in its own deep n-well with its ring on vdd, the upper leg and the reference's sink as straight res_high_po resistors, which extract at their drawn length, and the four decoupling MIM units in a column over those two resistors, from which load_well rises in met4 to the loads. signoff/core.toml finds the core clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its extraction is what every row above simulates.
+
+In that extraction the junction of each driver's isolated p-well to its deep n-well is a plain capacitor of 5.7 fF from sink_a or sink_b to vdd (0.12 fF/um2 of p-well area, with no sidewall term and no diode), so it loads the timing nodes, on which each driver's body sits. The p-well of the iso_pw resistor adds no such capacitor, because Magic extracts no parasitics from resistor bodies and the kit's model of that resistor has no junction, and only its contacted ends appear, 0.44 fF each from load_well and from the reference to vdd, on nodes that carry no signal.
 
 The curves of this datasheet are drawn by ``make plots`` from the last whole run, and the layout plot by ``make layout-plot``.

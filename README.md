@@ -71,7 +71,7 @@ The figures below are from one `signoff run signoff/vfc.toml` of this design (si
 
 The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. At ss_cold the fast range bends down over the top quarter of the span, because the multivibrator's sinks end each ramp in triode at 1.62 V and -40 C. The converter runs there at every input, but the fast-range linearity and the gain ratio miss their limits, and the note "Fast-range linearity and gain ratio at ss_cold" in doc/failures/ gives the headroom budget from which those two rows are judged out of reach. Planted circuit fault 1 (the slow switches on the inverted range signal) brings the gain ratio to 0.087 to 0.139 at the five corners on the extracted core (the faults check of `signoff run signoff/vfc.toml`), but signoff does not count it as caught while gain_ratio fails without it. signoff/pending lists every row and fault that is not met, so the last line of `signoff run signoff/vfc.toml` is `SIGNOFF OPEN`, not `SIGNOFF PASS`: the converter is not signed off.
 
-signoff/core.toml checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, the planted layout fault, and the full scale of the whole converter with the extracted core (81.6 MHz at ss_hot, the least of the five corners). The core measures 57.4 by 132.6 um (7611 um2) and is plotted in doc/layout.png.
+signoff/core.toml checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, the planted layout fault, and the full scale of the whole converter with the extracted core (81.6 MHz at ss_hot, the least of the five corners). The core measures 57.4 by 136.7 um (7846 um2) and is plotted in doc/layout.png.
 
 doc/datasheet.rst has the transfer curves and the figures of each corner, doc/design_review.rst the reviews of the plan and of each change, and doc/failures/ the cause of each miss.
 
