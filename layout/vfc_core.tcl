@@ -658,6 +658,12 @@ set length [dict get $well_bottom l]
 set width [dict get $well_bottom w]
 set x_iso [expr {[edge reference left] - [geo reference well] - $width / 2.0 - 1.43}]
 set y_iso $y_pmirror
+set x_decap [expr {-$x_vdd + 0.2 + $decap_unit / 2.0 + 0.93}]
+set x_plate [expr {$x_decap - 0.73}]
+set x_link [expr {$x_decap + $decap_unit / 2.0 + 1.55}]
+if {$x_iso - $width / 2.0 - 1.43 < $x_link + 0.5} {
+    error "the reference and the lower leg run into the decoupling column"
+}
 place [generated sky130_fd_pr__res_iso_pw [list l $length w $width]] $x_iso $y_iso
 set y_reference [expr {$y_iso - $length / 2.0 - 0.2175}]
 set y_iso_top [expr {$y_iso + $length / 2.0 + 0.2175}]
@@ -670,10 +676,8 @@ via1 $x_iso_via $y_reference
 via1 $x_iso_via $y_iso_top
 
 # upper leg, its far end on the vdd bus, under a column of decoupling units whose bottom
-# plates meet the vdd wire at -x_vdd
-set x_decap [expr {-$x_vdd + 0.2 + $decap_unit / 2.0 + 0.93}]
-set x_plate [expr {$x_decap - 0.73}]
-set x_link [expr {$x_decap + $decap_unit / 2.0 + 1.55}]
+# plates meet the vdd wire at -x_vdd. it and the sink resistor are straight, so that both
+# extract at their drawn length.
 set length [dict get $well_top l]
 set width [dict get $well_top w]
 set y [expr {$y_vdd_low + $length / 2.0 + 1.0}]
