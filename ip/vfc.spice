@@ -1,5 +1,5 @@
 * pair overdrive near 0.33 V at vin_min at tt and 0.26 V at ss_cold, so Is moves about 5:1 over the span
-.param vin_min=0.15
+.param vin_min=0.17
 
 .subckt vfc vdd vss vin en slow fout
 xshifter vdd vss vin vg vfc_shifter

@@ -3,20 +3,20 @@
 * reference
 * a diode of the loads' own device at about 0.1 uA/um, where its vsg falls steeply with
 * temperature, about 0.76 v at ss_cold against 0.45 v at 125 c
-xreference reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xreference reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 xsink reference vss vss sky130_fd_pr__res_high_po_0p35 l=30
 
 * divider
 * load_well sits a share of the reference's vsg below vdd. the two legs in parallel keep
 * the output under 10 kohm at the high resistor corner and 125 c.
 xtop vdd load_well vss sky130_fd_pr__res_high_po_0p35 l=18
-xbottom load_well reference vss sky130_fd_pr__res_high_po_0p35 l=15
+xbottom load_well reference vss sky130_fd_pr__res_high_po_0p35 l=18
 
 * injection
 * four times the reference, from vdd into load_well. its current grows as the reference's
 * vsg falls, so it takes the forward bias from about 0.38 v at ss_cold down to 0.05 v at
 * 125 c, and it needs vsd, so it can never pull the well above vdd.
-xinject load_well reference vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=59.45 pd=411.6 ps=422.89
+xinject load_well reference vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 
 * decoupling
 * holds the well against the loads' drain swing, and settles in a few ns

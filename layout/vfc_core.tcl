@@ -17,10 +17,11 @@ set tail_row {tail tail tail diode diode tail tail tail}
 set bias_resistor {l 260 w 0.35 segments 17}
 set top_diode {w 2 l 1 nf 1}
 set top_resistor {l 40 w 0.35}
-set reference {w 100 l 0.15 nf 10}
-set well_top {l 12 w 0.35}
-set well_bottom {l 13 w 2.65}
-set well_sink {l 28 w 0.35}
+set bias_finger {w 15 l 0.15}
+set bias_row {inject inject reference inject inject}
+set well_top {l 18 w 0.35}
+set well_bottom {l 18 w 0.35}
+set well_sink {l 30 w 0.35}
 
 # timing capacitors in equal square units
 set mim_unit 5.3
@@ -363,7 +364,8 @@ mos short sky130_fd_pr__pfet_01v8 $short
 mos aid sky130_fd_pr__nfet_01v8_lvt [row_size $aid_unit $aid_row]
 mos tail sky130_fd_pr__nfet_01v8 [row_size $tail_unit $tail_row]
 mos top_diode sky130_fd_pr__pfet_01v8 $top_diode
-mos reference sky130_fd_pr__pfet_01v8 $reference
+mos reference sky130_fd_pr__pfet_01v8 [dict create w [expr {2 * [dict get $bias_finger w] * [llength $bias_row]}] \
+    l [dict get $bias_finger l] nf [expr {2 * [llength $bias_row]}]]
 
 # three buses cross the aid's short strips, which leaves room only for vias reaching sideways
 dict set geometry aid reach h
@@ -639,41 +641,41 @@ tie load_a top [expr {[edge load_a left] + 0.5}]
 tie clamp top 0
 tie load_b top $x_load_well
 
-# load well bias beside the pmos mirror. the reference diode shares the mirror's vdd bus and
-# well, and the iso_pw resistor's own n-well ring and deep n-well join that well on vdd.
+# load well bias beside the pmos mirror. the reference diode and the injection mirror share one
+# row, the mirror's vdd bus and its well. the reference's drains and gates meet at x_diode and
+# reach the lower leg and the sink resistor along y_reference.
 set nf [geo reference nf]
 set lane [expr {0.3 * [geo reference w]}]
 set x_reference [expr {[edge pmirror left] - [geo pmirror well] - [geo reference well] - [geo reference ringx]}]
-put reference $x_reference [expr {$y_vdd_low + $lane}]
+set y_bias [expr {$y_vdd_low + $lane}]
+put reference $x_reference $y_bias
 bus reference -$lane [seq 0 $nf 2]
 set x_diode [expr {[edge reference left] - 0.6}]
-set y [bus reference $lane [seq 1 $nf 2] $x_diode]
+set y [bus reference $lane [drains $bias_row reference] $x_diode]
 gate_join reference $x_diode
 via1 $x_diode $y
 tie reference left $y_vdd_low
+set x_inject [expr {$x_diode - 0.8}]
+bus reference 0 [drains $bias_row inject] $x_inject
+via2 $x_inject $y_bias
 
-# lower leg. the generator contacts its ends 0.22 beyond l, and puts its ring 0.72 and its
-# n-well 1.43 beside w.
+# lower leg, straight like the upper one, its lower end on the reference
 set length [dict get $well_bottom l]
 set width [dict get $well_bottom w]
-set x_iso [expr {[edge reference left] - [geo reference well] - $width / 2.0 - 1.43}]
-set y_iso $y_pmirror
+set x_low [expr {$x_inject - 1.5}]
+set y_reference [expr {[pady reference bottom] + 0.2}]
 set x_decap [expr {-$x_vdd + 0.2 + $decap_unit / 2.0 + 0.93}]
 set x_plate [expr {$x_decap - 0.73}]
 set x_link [expr {$x_decap + $decap_unit / 2.0 + 1.55}]
-if {$x_iso - $width / 2.0 - 1.43 < $x_link + 0.5} {
-    error "the reference and the lower leg run into the decoupling column"
+if {$x_low - $width / 2.0 - 1.0 < $x_link + 0.5} {
+    error "the bias row and the lower leg run into the decoupling column"
 }
-place [generated sky130_fd_pr__res_iso_pw [list l $length w $width]] $x_iso $y_iso
-set y_reference [expr {$y_iso - $length / 2.0 - 0.2175}]
-set y_iso_top [expr {$y_iso + $length / 2.0 + 0.2175}]
-set x [expr {$x_iso - $width / 2.0 - 0.715}]
-mcon $x $y_vdd_low
-via1 $x $y_vdd_low
-hwire m1 $x_diode [expr {$x_iso + $width / 2.0 - 0.2}] $y_reference
-set x_iso_via [expr {$x_iso - $width / 2.0 + 0.6}]
-via1 $x_iso_via $y_reference
-via1 $x_iso_via $y_iso_top
+set y [expr {$y_reference + $length / 2.0 + 1.0}]
+place [generated sky130_fd_pr__res_high_po_0p35 [list l $length w $width nx 1]] $x_low $y
+hwire m1 $x_diode $x_low $y_reference 0.3
+via1 $x_low $y_reference v
+set y_low_top [expr {$y + $length / 2.0 + 1.0}]
+via1 $x_low $y_low_top v
 
 # upper leg, its far end on the vdd bus, under a column of decoupling units whose bottom
 # plates meet the vdd wire at -x_vdd. it and the sink resistor are straight, so that both
@@ -687,13 +689,15 @@ set y_link [expr {$y + $length / 2.0 + 1.0}]
 via1 $x_decap $y_link v
 set y_ring [expr {$y + $length / 2.0 + 2.645}]
 mcon $x_decap $y_ring
-via1 $x_decap $y_ring v
-vwire m2 $x_decap $y_ring [lindex $vss_ties 1] 0.26
+hwire m1 -$x_ring $x_decap $y_ring 0.3
+mcon -$x_ring $y_ring
 
-# load_well joins the legs at y_link, which falls between two rows of units, and runs up to
-# the loads in m4
-vwire m2 $x_iso_via $y_iso_top $y_link 0.26
-hwire m2 $x_decap $x_iso_via $y_link 0.26
+# load_well joins the legs and the injection mirror at y_link, which falls between two rows
+# of units, and runs up to the loads in m4
+vwire m2 $x_low $y_low_top $y_link 0.26
+hwire m2 $x_decap $x_inject $y_link 0.26
+vwire m3 $x_inject $y_bias $y_link
+via2 $x_inject $y_link
 set cell [generated sky130_fd_pr__cap_mim_m3_1 [list w $decap_unit l $decap_unit ccov [format %.3g [expr {100.0 * $mim_contact / ($decap_unit - 0.4)}]]]]
 set height [expr {$decap_unit + 0.4}]
 set y_decap [expr {$y_link + 0.6 - ($decap_units / 2) * ($height + 1.2)}]
@@ -713,7 +717,7 @@ set x [expr {$x_decap - 3.1}]
 set y [expr {$y_reference + $length / 2.0 + 1.0}]
 place [generated sky130_fd_pr__res_high_po_0p35 [list l $length w $width nx 1]] $x $y
 via1 $x $y_reference v
-hwire m2 $x $x_iso_via $y_reference 0.26
+hwire m2 $x $x_low $y_reference 0.26
 set y [expr {$y + $length / 2.0 + 1.0}]
 hwire m1 -$x_ring $x $y 0.3
 foreach x [list -$x_ring [expr {$x - $width / 2.0 - 0.565}]] {
