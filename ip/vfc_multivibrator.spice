@@ -30,7 +30,7 @@ xfast4 sink_b sink_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xswitch_a sink_a slow slow_a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xswitch_b sink_b slow slow_b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * c_slow sized from the simulated gain ratios, not from the capacitor ratio
-* 42 units of c_fast's size, 21 each way round
+* 41 units of c_fast's size, 21 one way round and 20 the other
 xslow1 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xslow2 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xslow3 slow_a slow_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
@@ -72,7 +72,6 @@ xslow38 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xslow39 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xslow40 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xslow41 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xslow42 slow_b slow_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
 * enable clamp
 * while en is low, drain_b is held at vdd so that driver a conducts, and the capacitor is shorted,

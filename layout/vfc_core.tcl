@@ -27,7 +27,7 @@ set well_sink {l 30 w 0.35}
 set mim_unit 5.3
 set fast_units 4
 set fast_rows 2
-set slow_units 42
+set slow_units 41
 set slow_rows 7
 
 # load well decoupling, one column of units
