@@ -207,3 +207,48 @@ The extracted core stopped at 90 and 100% of the span at ss_cold, with both sour
      - minor
      - The shifter's comments and the datasheet give those figures.
      - bench bias (shifter_bias_bottom_ua).
+
+Review of the drawn core
+------------------------
+
+The whole converter with vfc_core drawn and extracted was reviewed in three parts by reviewers who had no part in the design: the headroom at ss_cold with trial decks on copies of the extracted netlist, the netlists, model and fixture against the kit's model cards, and the behaviour outside the rows. A last reviewer read the changed plan alone. The rows below are the findings that the load well, the shifter bias and the fixture answer. Findings 16, 18, 19, 20, 23 and 25 (the model's delay, the enable and the over-range input) are not built yet and stand in signoff/pending. Unless a row says otherwise, its figures come from ``signoff sim signoff/vfc.toml BENCH --samples 0`` on the drawn core, extracted, at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - ss_cold, full scale, fast range. The load needed 1.002 V and the off driver 0.598 V, so the lowest source point was 0.020 V, with linearity_fast at 5.78% and a gain ratio of 7.20. The note that judged this out of reach was wrong, because 0.1 V more supply closed it.
+     - fatal
+     - The loads and the clamp sit in an n-well of their own at load_well, forward-biased by 0.37 V at ss_cold. vin_min rose to 0.17 V and C_slow fell to 41 units. linearity_fast is now 1.64% and linearity_slow 1.62% at ss_cold, with gain ratios of 9.56 to 11.14 over the corners (note "Fast-range linearity and gain ratio at ss_cold").
+     - linearity_fast, linearity_slow and gain_ratio at every corner, and planted fault 1 on gain_ratio in the faults check of ``signoff run signoff/vfc.toml``.
+   * - 17
+     - res_xhigh_po loses its temperature coefficient in ngspice (1.272 Mohm at -40, 27 and 125 C) and makes no noise in .noise, which hid a shifter source with 41 mV over its Vdsat at ss_hot in silicon.
+     - serious
+     - A one-resistor sweep (bench resistors) showed that ngspice applies res_high_po's coefficient (0.972 times at -40 C and 1.061 times at 125 C) and its thermal noise, and not res_xhigh_po's. The shifter is biased through res_high_po_0p35 of 350 um, with no res_xhigh_po left in ip/. The source keeps a Vsd of 227 mV or more, 173 mV over its Vdsat, at every corner (note "Shifter bias resistor"). The finding's 83 and 41 mV were Vsd over Vdsat.
+     - bench bias at five corners, bench noise, tempco at tt.
+   * - 21
+     - Each driver's isolated p-well junction to the deep n-well extracts at 5.7 fF, against 25 to 35 fF from the kit's diode, on the timing nodes.
+     - serious
+     - Not changed, because the drivers keep their bodies on their sources as the plan asks. The extraction of the redrawn core gives it as a plain 5.7 fF from sink_a and from sink_b to vdd, with no diode (the extracted netlist, read). The kit's pw2dn diode of the same area and perimeter gives 24.7 fF at ss and 1.1 V of reverse bias. In a debug deck of the extracted core with the 19 fF difference added from each sink to vdd, the full scale at ss_hot falls from 83.2 to 80.6 MHz. With 25 fF added it falls to 79.9 MHz, and the gain ratio reads 10.25 at tt, 9.62 at ss_cold and 10.76 at ss_hot. The gap stays open in signoff/pending as a fault of the extraction.
+     - the extracted netlist read; debug decks of the extracted core with the added capacitance (fullscale and gain benches at tt, ss_cold and ss_hot).
+   * - 22
+     - en and slow were driven by ideal sources.
+     - minor
+     - The fixture, the swing and output benches and the model bench's core deck drive en and slow through 50 ohm with 1 ns edges.
+     - every bench that includes the fixture.
+   * - 24
+     - A well divider that scales with vdd put 0.37 V of forward bias on the loads' sources at 1.98 V and 125 C, and its 45 kohm let well current turn the parasitic pnp on. The drains also rise by the loads' threshold drop, which voided the squarer's input budget at ff.
+     - serious
+     - vfc_wellbias takes a share of a pfet_01v8 diode's vsg at low density, and a mirror four times the diode injects into the well as that vsg falls, so the bias falls steeply with temperature and falls as the supply rises (note "Load well bias"). Its output is 8 kohm, decoupled to vdd by 0.22 pF. The largest forward bias is 366 mV at ss_cold and 327 mV at ss, 1.98 V, -40 C, and 53, 33 and 28 mV at ss_hot, ff_hot and ff, 1.98 V, 125 C. The well draws under 0.001 uA everywhere, running or with en low. On the swing bench (schematic multivibrator with the well bias, Is of 4 to 25 uA) the drains sit at 1.25 to 1.33 V at ff_cold and 1.15 to 1.27 V at ff_hot, up to 0.08 V over the squarer's 1.25 V budget, and function_corners and duty_cycle still hold at both corners.
+     - the wells bench in signoff/behaviour.toml (well_current, forward_bias_cold and forward_bias_hot rows, with en low too); function_corners and duty_cycle at ff_cold and ff_hot; the swing bench's drain level at ff_cold and ff_hot.
+   * - 26
+     - res_high_po for the shifter's bias spreads (vdd - Vsg) / R about 2.9:1 over the corners, and its high corner and coefficient lower the ss_hot full scale.
+     - serious
+     - The sweep ran before the swap. The bias spreads 0.30 to 0.67 uA (2.2:1) at the five corners, the high resistor corner adds 10.1% to res_high_po, and the top sink current at ss_hot rose 0.7% with the swap. With vin_min at 0.17 V the full scale at ss_hot is 83.2 MHz and the overdrive at vin_min at least 146 mV.
+     - bench bias at five corners; fullscale_frequency and overdrive_bottom at every corner.

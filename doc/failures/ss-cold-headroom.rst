@@ -69,7 +69,7 @@ At ss_cold (1.62 V, -40 C) the lowest source point at full scale is the supply l
    * - what the sinks need to stay saturated
      - 0.10
 
-With any load width the budget leaves at most 1.62 - 0.93 - 0.57 = 0.12 V, and only with loads so wide that the core no longer regenerates at ff_hot. With the 16 um loads that keep it running there, it leaves about 0.07 V before the driver's current and 0.03 V measured (swing bench at the full-scale current of ss_cold, source_low_v_span10, schematic with the drawn wiring). The sinks are therefore in triode at the end of every ramp near full scale, the fast range flattens above 75% of the span, and linearity_fast and gain_ratio stay unmet at ss_cold. The rows are judged out of reach with the devices that the specification names.
+With any load width the budget leaves at most 1.62 - 0.93 - 0.57 = 0.12 V, and only with loads so wide that the core no longer regenerates at ff_hot. With the 16 um loads that keep it running there, it leaves about 0.07 V before the driver's current and 0.03 V measured (swing bench at the full-scale current of ss_cold, source_low_v_span10, schematic with the drawn wiring). The sinks are therefore in triode at the end of every ramp near full scale, the fast range flattens above 75% of the span, and linearity_fast and gain_ratio stay unmet at ss_cold. This note once judged the rows out of reach with the devices that the specification names. That judgement was wrong (section "Fix" below).
 
 Attempts with the regeneration aid
 ----------------------------------
@@ -113,3 +113,40 @@ The runs below are from the swing bench (schematic, fast range at the pair's cur
      - runs at every current at ss_cold and ff_hot on the bench; on the extracted core the converter runs at every input at ss_cold, with 5.75% fast-range linearity and a gain ratio of 7.22 there, and 81.6 MHz at ss_hot (signoff run of signoff/vfc.toml)
 
 A lower Is helps the ss_cold top only in proportion to ss_hot's full scale, because Is at ss_cold was 1.87 times Is at ss_hot at every input (bench bias). The shifter change brought that ratio to 1.53 at the top of the span, which kept the extracted core running at the ss_cold top (note "Fast range stopping at the ss_cold top") but did not lift the lowest source point, because the lower current is spent on larger timing capacitors. No attempt met both the ss_cold rows and the 80 MHz of ss_hot.
+
+Fix
+---
+
+The budget above holds the loads' threshold fixed, and every attempt in this note was a change of size, which only trades the ss_cold top against ss_hot's full scale or the ff_hot bottom. Two measurements showed how little was missing and that a lever of the architecture reaches it. A supply sweep of the whole converter on the extracted core at ss_cold gave linearity_fast 1.98% and a gain ratio of 9.39 at 1.70 V, and 1.34% and 9.92 at 1.74 V, so about 0.1 V more headroom closes both rows. Forward body bias of the loads lowers their threshold by about that much without touching the supply. In copies of the extracted netlist with the loads' bulk on an ideal source, 0.15, 0.20, 0.30 and 0.35 V of forward bias gave linearity_fast 3.04, 2.59, 1.86 and 1.48% at ss_cold (the design review, section "Review of the drawn core").
+
+The loads and the enable clamp therefore sit in an n-well of their own, load_well, which vfc_wellbias biases 0.37 V below vdd at ss_cold and 0.03 to 0.05 V below it at 125 C (note "Load well bias"), and vin_min rose from 0.15 to 0.17 V to balance the fast range's top against the slow range's bottom. C_slow went from 42 to 41 units for a gain ratio near 10.5 at tt. On the drawn core, extracted (``signoff sim signoff/vfc.toml gain linearity --samples 0``, five corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - linearity_fast
+     - 0.09%
+     - 1.64%
+     - 0.13%
+     - 0.30%
+     - 0.22%
+   * - linearity_slow
+     - 1.27%
+     - 1.62%
+     - 1.03%
+     - 0.57%
+     - 0.46%
+   * - gain ratio
+     - 10.66
+     - 9.88
+     - 11.14
+     - 9.63
+     - 9.56
+
+With 42 units of C_slow the same run gave 1.57% and 1.63% at ss_cold and gain ratios of 9.77 to 11.40. vin_min of 0.185 V on the old extracted core with the bias (a debug deck) gave 1.70% and 1.44%, so the balance has about 0.1% of room either way.
