@@ -53,15 +53,15 @@ The table comes from ``make crossings``, that is ``signoff sim crossings/crossin
 Failures
 --------
 
-The table and the figures below are from the last ``make crossings``, on the design whose shifter overdrive rises with temperature (signoff sim, schematic). Bench swing adds the drain and source wiring of the drawn core as capacitors.
+The table and the figures below are from the last ``make crossings``, on the design with the loads' forward-biased well and vin_min at 0.17 V (signoff sim, schematic). Bench swing adds the drain and source wiring of the drawn core as capacitors, and its multivibrator carries vfc_wellbias.
 
-**Pair Vds at the top of the span, ss_lowrc_cold.** At ss, 1.62 V and -40 C with low resistance the shifter's bias is higher than at the specification's ss_cold corner, so the pair runs more overdrive at the top of the span and keeps only 25 mV of Vds above it, where the budget asks for 0.1 V. The Vdsat of the model is lower, so the pair stays saturated, by 186 mV. No row of the specification holds this budget. tt_cold_low now keeps 117 mV, and the specification's ss_cold corner 47 mV (bench bias).
+**Pair Vds at the top of the span, ss_lowrc_cold and tt_cold_low.** At 1.62 V and -40 C the pair runs more overdrive at the top of the span than at the specification's ss_cold corner, because vin_min rose to 0.17 V to balance the two ranges at ss_cold. It keeps -4 mV of Vds above its overdrive at ss_lowrc_cold and 92 mV at tt_cold_low, where the budget asks for 0.1 V. The Vdsat of the model is lower, so the pair stays saturated, by 163 and 254 mV. No row of the specification holds this budget, and both are recorded here as misses.
 
-**Lowest source point, ss_lowrc_cold.** The sources reach 0.031 V, against the 0.10 V that the sinks need, which is the floor that the note "Fast-range linearity and gain ratio at ss_cold" describes. The core on the bench now runs at every current and at every point of the span, where it latched from 80% of the span before the change, but its frequency flattens above 70% of the span and falls from 231.1 to 226.2 MHz between 90% and 100%. A debug deck of the whole converter with the extracted core at this crossing (not a bench of the project) ran at 75% of the span (117.9 MHz) and stopped at full scale. This crossing is not mended, because the headroom that would mend it is the one the note judges out of reach. It is a crossing of passives against transistors that no row of the specification holds, and it is recorded here as a miss.
+**Lowest source point, ss_lowrc_cold.** The sources reach 0.094 V at the bench's highest current, against the 0.10 V that the sinks need, and 0.065 V at the pair's own full-scale current (0.031 V before the load well). The core on the bench runs at every current and every point of the span, and its frequency now rises evenly up to full scale (287.9 and 305.4 MHz at 90 and 100% of the span). The miss is recorded here.
 
-**Drain common mode at low currents, ff_highrc_cold and ff_highrc_hot.** The drains sit at 1.26 and 1.28 V at 4 uA, above the window of 0.65 to 1.25 V, and inside it from 6 uA on. At low current the loads need little Vsg and the drains rise towards the supply. The converter's own sink current at vin_min is 12.0 uA at ff_highrc_cold and 8.6 uA at ff_highrc_hot (bench bias), where the drains sit at 1.23 and 1.22 V, so the converter itself stays inside the window, and only the lowest currents of the bench leave it.
+**Drain common mode, ff_highrc_cold, ff_highrc_hot and ff_hot_high.** The load well lowers the loads' threshold, so the drains sit higher than before. Over the bench's currents of 4 to 40 uA the highest drain level is 1.34 V at ff_highrc_cold and 1.29 V at ff_highrc_hot, above the window of 0.65 to 1.25 V. At the pair's own current at vin_min it is 1.27 and 1.21 V. At ff, 1.98 V and 125 C the drains follow the supply and sit at 1.48 to 1.62 V, 0.36 to 0.50 V under vdd. The whole converter runs at ff_hot_high on the wells bench, and the function and duty rows hold at ff_cold and ff_hot on the extracted core, but the squarer's input window is not held there and the miss is recorded here.
 
-The run at ss_lowrc_hot, which an earlier version of the design voided at 4 uA, now oscillates at every point and is judged.
+**Swing at ss_cold_high.** The swing bench's run fails at ss, 1.98 V and -40 C, because its slow-range window at 6 uA holds fewer than the 17 drain crossings that its measurement needs, so the table has no swing figure there. The miss is recorded here.
 
 Limits of the runs
 ------------------

@@ -8,9 +8,11 @@ Operation
 
 The input is lifted by one nfet threshold and drives a square-law pair whose current is mirrored into the two sinks of a source-coupled multivibrator. The multivibrator's swing grows with that current, and its switching delay takes a share of each period that falls as the current rises. The two curvatures balance, so the frequency is close to linear in the input. A squarer and a divide-by-two give fout at half the core rate.
 
-en high runs the converter. en low holds the multivibrator with its timing capacitor shorted and holds fout low, while the bias stays on, so the first period after en rises starts from a defined state. slow high selects the slow range, which switches 42 capacitor units in parallel with the 4 of the fast range.
+en high runs the converter. en low holds the multivibrator with its timing capacitor shorted and holds fout low, while the bias stays on, so the first period after en rises starts from a defined state. slow high selects the slow range, which switches 41 capacitor units in parallel with the 4 of the fast range.
 
 The shifter is biased from a poly resistor, so its overdrive, and the pair's with it, rises with temperature and the pair current at the top of the span changes less from -40 to 125 C than the mobility would make it. The same resistor makes the bias follow the supply. At tt the pair overdrive at vin_min moves by about 47 mV from 1.62 to 1.98 V, and the full scale by about 6%, a figure worked out in the design review of that change and not measured by any row.
+
+The loads and the enable clamp sit in an n-well of their own, load_well, which is forward-biased below vdd to lower their threshold where the supply is short. The bias is a share of the vsg of a pfet_01v8 diode at low density, taken by a resistor divider of 8 kohm decoupled to vdd by 0.22 pF, less the drop of a current that a mirror four times the diode injects into the divider's output. That current grows as the diode's vsg falls with temperature, so the forward bias is 366 mV at ss_cold and 53 mV or less at 125 C, and it falls as the supply rises (327 mV at ss, 1.98 V and -40 C). The well draws under 0.001 uA at every corner (wells bench of signoff/behaviour.toml, extracted core, in the same CI run as the characteristics below).
 
 Ports and pins
 --------------
@@ -47,7 +49,7 @@ Ports and pins
      - CMOS
      - pulse output, 50% duty
 
-vin_min is 0.15 V, the parameter ``vin_min`` of ip/vfc.spice. Only vfc_core is drawn. Its pins are labelled on metal in the top cell of build/layout/vfc_core.gds: vg, vss and slow on met2, and vdd, en, drain_a and drain_b on met3.
+vin_min is 0.17 V, the parameter ``vin_min`` of ip/vfc.spice. Only vfc_core is drawn. Its pins are labelled on metal in the top cell of build/layout/vfc_core.gds: vg, vss and slow on met2, and vdd, en, drain_a and drain_b on met3.
 
 Operating conditions
 --------------------
@@ -62,7 +64,7 @@ Operating conditions
    * - temperature
      - -40 to 125 C
    * - input
-     - 0.15 to 0.65 V, from a source of 1 kohm or less
+     - 0.17 to 0.67 V, from a source of 1 kohm or less
    * - en and slow
      - rail-to-rail CMOS, edges of 1 ns
    * - fout load
@@ -73,7 +75,7 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure of the converter below comes from one whole run of ``signoff run signoff/vfc.toml`` (signoff 1.6c), in which vfc_core is extracted from its drawn layout and vfc_shifter and vfc_output are simulated from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.62 V, 125 C), with high resistance and capacitance at ss and low at ff. The model rows compare vfc_model with the same transistors, and the counter rows are logic.
+Every figure of the converter below comes from one whole run of ``signoff run signoff/vfc.toml`` (signoff 1.6c), the one that ``.ci/run`` made on a fresh clone, in which vfc_core is extracted from its drawn layout and vfc_shifter and vfc_output are simulated from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.62 V, 125 C), with high resistance and capacitance at ss and low at ff. The model rows compare vfc_model with the same transistors, and the counter rows are logic.
 
 .. list-table::
    :header-rows: 1
@@ -90,38 +92,38 @@ Every figure of the converter below comes from one whole run of ``signoff run si
    * - fout at vin_min
      - fast range
      -
-     - 37.6
-     - 28.7
-     - 19.3
-     - 76.1
-     - 37.9
+     - 38.7
+     - 28.4
+     - 21.6
+     - 72.2
+     - 40.4
      - MHz
    * - fout at full scale
      - fast range
      - at least 80
-     - 153.9
-     - 105.3
-     - 81.6
-     - 275.9
-     - 134.4
+     - 149.9
+     - 127.4
+     - 83.2
+     - 258.5
+     - 136.2
      - MHz
    * - fout at vin_min
      - slow range
      -
-     - 2.71
-     - 1.98
-     - 1.69
-     - 5.91
-     - 3.73
+     - 2.91
+     - 2.06
+     - 1.93
+     - 5.75
+     - 4.11
      - MHz
    * - fout at full scale
      - slow range
      -
-     - 13.43
-     - 12.92
-     - 7.09
-     - 26.94
-     - 13.53
+     - 13.29
+     - 12.10
+     - 7.46
+     - 24.97
+     - 14.11
      - MHz
    * - good points
      - 5 inputs on each range
@@ -135,115 +137,115 @@ Every figure of the converter below comes from one whole run of ``signoff run si
    * - gain ratio
      - fast over slow, 10 to 90%
      - 8 to 12
-     - 10.78
-     - 7.20
-     - 11.55
-     - 9.43
-     - 9.82
+     - 10.66
+     - 9.88
+     - 11.14
+     - 9.63
+     - 9.56
      -
    * - linearity
      - fast range, 10 to 90%
      - at most 2
-     - 0.12
-     - 5.78
-     - 0.12
-     - 0.52
-     - 0.21
+     - 0.09
+     - 1.64
+     - 0.13
+     - 0.30
+     - 0.22
      - % of full scale
    * - linearity
      - slow range, 10 to 90%
      - at most 2
-     - 1.40
+     - 1.27
      - 1.62
-     - 1.18
-     - 0.48
-     - 0.55
+     - 1.03
+     - 0.57
+     - 0.46
      - % of full scale
    * - pair overdrive at vin_min
      - lower of line and device
      - at least 100
-     - 158
-     - 219
-     - 148
-     - 190
-     - 194
+     - 170
+     - 146
+     - 170
+     - 192
+     - 209
      - mV
    * - duty cycle
      - full scale, fast range
      - 45 to 55
      - 48.8
-     - 48.0
+     - 47.5
      - 49.2
-     - 48.4
+     - 48.5
      - 49.0
      - %
    * - start-up
      - en to a settled period, vin_min, fast range
      - at most 200
-     - 67.1
-     - 82.9
-     - 49.0
-     - 39.8
-     - 56.0
+     - 34.0
+     - 36.8
+     - 44.0
+     - 23.0
+     - 52.2
      - ns
    * - power
      - full scale, fast range
      - at most 1.5 at tt
-     - 0.619
-     - 0.408
-     - 0.367
-     - 1.049
-     - 0.500
+     - 0.699
+     - 0.532
+     - 0.430
+     - 1.145
+     - 0.579
      - mW
    * - supply current with en low
      - vin_min
      -
-     - 139
-     - 86
-     - 105
-     - 188
-     - 145
+     - 179
+     - 113
+     - 140
+     - 237
+     - 192
      - uA
    * - count error, counter in the loop
      - 2 us gate, half scale, fast range
      - at most 1
-     - 0.45
-     - 0.44
-     - 0.71
-     - 0.18
-     - 0.08
+     - 0.53
+     - 0.95
+     - 0.21
+     - 0.30
+     - 0.52
      - counts
    * - model error
      - fast range, 5 inputs
      - at most 3
      - 0.47
-     - 1.09
-     - 1.00
-     - 0.48
-     - 1.04
+     - 0.60
+     - 0.91
+     - 0.44
+     - 0.96
      - % of full scale
    * - model error
      - slow range, 5 inputs
      - at most 3
-     - 0.55
-     - 0.60
-     - 1.06
-     - 0.42
-     - 1.07
+     - 0.52
+     - 0.57
+     - 0.96
+     - 0.40
+     - 0.99
      - % of full scale
    * - temperature coefficient
      - mid-scale, fast range, -40 to 125 C
      - at most 1500 (stretch)
-     - 4038
+     - 3403
      -
      -
      -
      -
      - ppm/C
 
-Under mismatch (20 fixed-seed samples at tt) the gain ratio lies between 10.56 and 10.85. The counter's own bench, reset test and flow are logic and are given under "Counter".
+Under mismatch (20 fixed-seed samples at tt) the gain ratio lies between 10.43 and 10.73. The counter's own bench, reset test and flow are logic and are given under "Counter".
 
-The fast range bends down over the top quarter of the span at ss_cold, where the multivibrator's sinks end each ramp in triode, so the fast-range linearity and the gain ratio miss their limits of 2% and 8 there. The converter still runs and rises with the input at every point. The note "Fast-range linearity and gain ratio at ss_cold" gives the headroom budget from which those two rows are judged out of reach, and the note "Fast range stopping at the ss_cold top" how the top of the span was kept running. The temperature coefficient is a stretch row, printed and not gating.
+ss_cold is the tightest corner for both linearity rows. There the loads take most of the supply at the top of the fast range, and the slow range bends at the bottom, and vin_min balances the two (the note "Fast-range linearity and gain ratio at ss_cold"). The temperature coefficient is a stretch row, printed and not gating.
 
 Transfer curves
 ---------------
@@ -271,7 +273,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 * the shifter, the pair and the mirrors with a sink held at 0.3 V, for the noise of the charging current Is, from 10 kHz to 100 GHz;
 * one load at 2 Is plus the aid's tail, with the gates and the wiring on its drain, for the noise of the level at which the off driver switches.
 
-scripts/jitter.tcl averages the current noise over one half period of the core (the window sin(pi f t) / (pi f t)), which moves the whole half period in proportion, and turns the threshold noise into time through the slope of the source ramp, Is over the fast capacitor. Four independent half periods make one fout period. The current noise includes flicker noise from 10 kHz, so the figure is the spread of single periods over a record of about 100 us, and it is dominated by the pair and the mirrors.
+The table comes from the noise bench at the five corners and scripts/jitter.tcl with the fout of the whole run above. scripts/jitter.tcl averages the current noise over one half period of the core (the window sin(pi f t) / (pi f t)), which moves the whole half period in proportion, and turns the threshold noise into time through the slope of the source ramp, Is over the fast capacitor. Four independent half periods make one fout period. The current noise includes flicker noise from 10 kHz, so the figure is the spread of single periods over a record of about 100 us, and it is dominated by the pair and the mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -282,30 +284,30 @@ scripts/jitter.tcl averages the current noise over one half period of the core (
      - fout at full scale
      - rms period jitter
    * - tt
-     - 37.6 MHz
-     - 49 ps (0.18%)
-     - 153.9 MHz
-     - 9.1 ps (0.14%)
+     - 38.7 MHz
+     - 45 ps (0.18%)
+     - 149.9 MHz
+     - 9.0 ps (0.14%)
    * - ss_cold
-     - 28.7 MHz
-     - 65 ps (0.19%)
-     - 105.3 MHz
-     - 10.9 ps (0.11%)
+     - 28.4 MHz
+     - 60 ps (0.17%)
+     - 127.4 MHz
+     - 9.3 ps (0.12%)
    * - ss_hot
-     - 19.3 MHz
-     - 90 ps (0.17%)
-     - 81.6 MHz
-     - 17.0 ps (0.14%)
+     - 21.6 MHz
+     - 77 ps (0.17%)
+     - 83.2 MHz
+     - 16.3 ps (0.14%)
    * - ff_cold
-     - 76.1 MHz
-     - 25 ps (0.19%)
-     - 275.9 MHz
-     - 4.8 ps (0.13%)
+     - 72.2 MHz
+     - 25 ps (0.18%)
+     - 258.5 MHz
+     - 5.0 ps (0.13%)
    * - ff_hot
-     - 37.9 MHz
-     - 50 ps (0.19%)
-     - 134.4 MHz
-     - 11.2 ps (0.15%)
+     - 40.4 MHz
+     - 45 ps (0.18%)
+     - 136.2 MHz
+     - 10.9 ps (0.15%)
 
 A count over a gate of many periods averages this jitter, so at a 2 us gate it adds far less than the one count of the counter's resolution.
 
@@ -384,8 +386,8 @@ Layout
 
 .. image:: layout.png
 
-vfc_core (the pair, its mirrors, the multivibrator and the load well bias) is drawn by layout/vfc_core.tcl and measures 57.4 by 136.7 um. From the bottom: the square-law pair as an ABBA row with dummies, the interdigitated PMOS mirror between the load well bias on its left and the aid's bias resistor on its right, the interdigitated NMOS mirror with the two sinks, the aid's tail, the drivers in their own deep n-wells with the aid between them, the loads mirrored about the vertical axis with the enable clamp between them, the range switches, then C_fast (four units) and C_slow (42 units) as arrays of equal 5.3 um MIM units, inside a substrate guard ring. The loads and the clamp share one n-well on load_well, which is kept at least 4.5 um from the drivers' deep n-wells and 1.27 um from every n-well on vdd, and is tied to load_well along the top of the load rings at both ends and at the clamp. The load well bias is the reference pfet in the mirror's n-well, the iso_pw lower leg in its own deep n-well with its ring on vdd, the upper leg and the reference's sink as straight res_high_po resistors, which extract at their drawn length, and the four decoupling MIM units in a column over those two resistors, from which load_well rises in met4 to the loads. signoff/core.toml finds the core clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its extraction is what every row above simulates.
+vfc_core (the pair, its mirrors, the multivibrator and the load well bias) is drawn by layout/vfc_core.tcl and measures 57.4 by 136.7 um. From the bottom: the square-law pair as an ABBA row with dummies, the interdigitated PMOS mirror between the load well bias on its left and the aid's bias resistor on its right, the interdigitated NMOS mirror with the two sinks, the aid's tail, the drivers in their own deep n-wells with the aid between them, the loads mirrored about the vertical axis with the enable clamp between them, the range switches, then C_fast (four units) and C_slow (41 units) as arrays of equal 5.3 um MIM units, inside a substrate guard ring. The loads and the clamp share one n-well on load_well, which is kept at least 4.5 um from the drivers' deep n-wells and 1.27 um from every n-well on vdd, and is tied to load_well along the top of the load rings at both ends and at the clamp. The load well bias is one pfet row in the mirror's n-well, the reference's two fingers between the injection mirror's eight, the two divider legs and the reference's sink as straight res_high_po resistors, which extract at their drawn length, and the four decoupling MIM units in a column over the upper leg, from which load_well rises in met4 to the loads. signoff/core.toml finds the core clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its extraction is what every row above simulates.
 
-In that extraction the junction of each driver's isolated p-well to its deep n-well is a plain capacitor of 5.7 fF from sink_a or sink_b to vdd (0.12 fF/um2 of p-well area, with no sidewall term and no diode), so it loads the timing nodes, on which each driver's body sits. The p-well of the iso_pw resistor adds no such capacitor, because Magic extracts no parasitics from resistor bodies and the kit's model of that resistor has no junction, and only its contacted ends appear, 0.44 fF each from load_well and from the reference to vdd, on nodes that carry no signal.
+In that extraction the junction of each driver's isolated p-well to its deep n-well is a plain capacitor of 5.7 fF from sink_a or sink_b to vdd (0.12 fF/um2 of p-well area, with no sidewall term and no diode), so it loads the timing nodes, on which each driver's body sits. The kit's pw2dn diode of the same area and perimeter gives 24.7 fF at ss and 1.1 V of reverse bias. With the 19 fF difference added on each sink, a debug deck of the extracted core runs at 80.6 MHz at full scale at ss_hot, against the 83.2 MHz of the characteristics above.
 
 The curves of this datasheet are drawn by ``make plots`` from the last whole run, and the layout plot by ``make layout-plot``.

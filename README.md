@@ -4,12 +4,15 @@ semitone-vfc is a voltage-to-frequency converter macro for SKY130. It turns an a
 
 The converter is a square-law linearised relaxation oscillator after the v.c.o. of "Integrated voltage-controlled oscillator circuit using single-channel m.o.s. technology" (S. Can and C.A.T. Salama, IEE Journal on Electronic Circuits and Systems, 1978, equations 5 to 9). A matched nfet_01v8 pair in saturation sets the charging current Is of a source-coupled multivibrator, and Is is square-law in the pair's overdrive. In the article's analysis the multivibrator swings its timing capacitor by an amount that grows with the square root of Is, so that the frequency grows with the square root of Is and becomes linear in the input. The loads of this design are not in strong inversion over the whole span, and the measured swing does not follow that law. On the swing bench at tt (`make swing`, schematic, with the wiring of the drawn core added as capacitors) the swing across the capacitor falls from 123 mV at 4 uA to 76 mV at 18 uA, where the regeneration aid's fixed tail sets most of the drain swing, and then grows only as about Is to the power 0.25, to 92 mV at 40 uA. The frequency therefore grows faster than the square root of Is over the lower part of the span. The switching delay, 42 to 47 fC divided by Is at tt (11.7 ns at 4 uA, 1.08 ns at 40 uA), bends the top of the span the other way, and the converter's linearity comes from the balance of the two. The shifter's overdrive rises with temperature, so the pair current at the top of the span is 1.53 times higher at ss_cold than at ss_hot (bench bias), against 1.87 with the earlier shifter bias, which followed the mobility.
 
+At ss_cold the pfet_01v8 loads take about 1 V of the 1.62 V supply, which left the sinks in triode at the top of the fast range. The loads and the enable clamp therefore sit in an n-well of their own, load_well, which vfc_wellbias forward-biases to lower their threshold where the supply is short. vfc_wellbias takes a share of a low-density pfet_01v8 diode's vsg through a resistor divider, and a mirror four times the diode injects current into the divider's output as that vsg falls, so the bias is 0.37 V at ss_cold and 0.03 to 0.05 V at 125 C, and falls as the supply rises (wells bench of signoff/behaviour.toml, extracted core).
+
 ```
  vin ──► vfc_shifter ──vg──► ┌──────────────── vfc_core ─────────────────┐
          nfet diode in its   │ vfc_pair: nfet_01v8 pair ─► pfet_lvt mirror│
          own p-well, pfet    │           ─► nfet mirror ─► two sinks      │
          source              │ vfc_multivibrator: nfet_01v8_lvt drivers,  │
  slow, en ─────────────────► │   pfet_01v8 loads, C_fast, C_slow switched │
+                             │ vfc_wellbias: load_well, the loads' n-well │
                              └────────── drain_a, drain_b ────────────────┘
                                                │
                                                ▼
@@ -45,33 +48,35 @@ vfc_model (rtl/vfc_model.sv) is a timed real-number model of the converter for I
 
 ## Results
 
-The figures below are from one `signoff run signoff/vfc.toml` of this design (signoff 1.6c), in which vfc_core is extracted from its drawn layout (build/layout/vfc_core.gds, with its wiring capacitance) and vfc_shifter and vfc_output are simulated from their schematics with junction areas and estimated wire loads. The model rows compare vfc_model, fitted at each corner, with those transistors, and the counter's bench, reset test and flow are logic, run once. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C) and ff_hot (ff, 1.62 V, 125 C, low R and C). vin_min is 0.15 V.
+The figures below are from one `signoff run signoff/vfc.toml` of this design (signoff 1.6c), the one that `.ci/run` made on a fresh clone, in which vfc_core is extracted from its drawn layout (build/layout/vfc_core.gds, with its wiring capacitance) and vfc_shifter and vfc_output are simulated from their schematics with junction areas and estimated wire loads. The model rows compare vfc_model, fitted at each corner, with those transistors, and the counter's bench, reset test and flow are logic, run once. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C) and ff_hot (ff, 1.62 V, 125 C, low R and C). vin_min is 0.17 V.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | good points, 5 inputs on each range | at least 10 | 10 | 10 | 10 | 10 | 10 | met |
-| fout at full scale, fast range | at least 80 MHz | 153.9 | 105.3 | 81.6 | 275.9 | 134.4 | met |
-| gain ratio, fast over slow | 8 to 12 | 10.78 | 7.20 | 11.55 | 9.43 | 9.82 | missed at ss_cold |
-| gain ratio under mismatch, 20 samples at tt | 8 to 12 | 10.56 to 10.85 | | | | | met |
-| linearity, fast range | at most 2% of full scale | 0.12 | 5.78 | 0.12 | 0.52 | 0.21 | missed at ss_cold |
-| linearity, slow range | at most 2% of full scale | 1.40 | 1.62 | 1.18 | 0.48 | 0.55 | met |
-| pair overdrive at vin_min | at least 100 mV | 158 | 219 | 148 | 190 | 194 | met |
-| duty cycle at full scale | 45 to 55% | 48.8 | 48.0 | 49.2 | 48.4 | 49.0 | met |
-| start-up at vin_min | at most 200 ns | 67.1 | 82.9 | 49.0 | 39.8 | 56.0 | met |
-| power at full scale | at most 1.5 mW at tt | 0.619 | | | | | met |
-| counter in the loop, 2 us gate | at most 1 count | 0.45 | 0.44 | 0.71 | 0.18 | 0.08 | met |
-| model against transistors, fast range | at most 3% of full scale | 0.47 | 1.09 | 1.00 | 0.48 | 1.04 | met |
-| model against transistors, slow range | at most 3% of full scale | 0.55 | 0.60 | 1.06 | 0.42 | 1.07 | met |
+| fout at full scale, fast range | at least 80 MHz | 149.9 | 127.4 | 83.2 | 258.5 | 136.2 | met |
+| gain ratio, fast over slow | 8 to 12 | 10.66 | 9.88 | 11.14 | 9.63 | 9.56 | met |
+| gain ratio under mismatch, 20 samples at tt | 8 to 12 | 10.43 to 10.73 | | | | | met |
+| linearity, fast range | at most 2% of full scale | 0.09 | 1.64 | 0.13 | 0.30 | 0.22 | met |
+| linearity, slow range | at most 2% of full scale | 1.27 | 1.62 | 1.03 | 0.57 | 0.46 | met |
+| pair overdrive at vin_min | at least 100 mV | 170 | 146 | 170 | 192 | 209 | met |
+| duty cycle at full scale | 45 to 55% | 48.8 | 47.5 | 49.2 | 48.5 | 49.0 | met |
+| start-up at vin_min | at most 200 ns | 34.0 | 36.8 | 44.0 | 23.0 | 52.2 | met |
+| power at full scale | at most 1.5 mW at tt | 0.699 | | | | | met |
+| counter in the loop, 2 us gate | at most 1 count | 0.53 | 0.95 | 0.21 | 0.30 | 0.52 | met |
+| model against transistors, fast range | at most 3% of full scale | 0.47 | 0.60 | 0.91 | 0.44 | 0.96 | met |
+| model against transistors, slow range | at most 3% of full scale | 0.52 | 0.57 | 0.96 | 0.40 | 0.99 | met |
 | counter bench around the model | 0 failures | 0 | | | | | met |
 | counter outputs unknown after reset | 0 | 0 | | | | | met |
 | counter routing and antenna violations | 0 | 0 | | | | | met |
 | counter setup slack, slow and fast | at least 0 ns | 0.228 and 1.976 | | | | | met |
 | counter hold slack, slow and fast | at least 0 ns | 0.220 and 0.101 | | | | | met |
-| temperature coefficient at mid-scale (stretch) | at most 1500 ppm/C | 4038 | | | | | missed, gates nothing |
+| temperature coefficient at mid-scale (stretch) | at most 1500 ppm/C | 3403 | | | | | missed, gates nothing |
 
-The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. At ss_cold the fast range bends down over the top quarter of the span, because the multivibrator's sinks end each ramp in triode at 1.62 V and -40 C. The converter runs there at every input, but the fast-range linearity and the gain ratio miss their limits, and the note "Fast-range linearity and gain ratio at ss_cold" in doc/failures/ gives the headroom budget from which those two rows are judged out of reach. Planted circuit fault 1 (the slow switches on the inverted range signal) brings the gain ratio to 0.087 to 0.139 at the five corners on the extracted core (the faults check of `signoff run signoff/vfc.toml`), but signoff does not count it as caught while gain_ratio fails without it. signoff/pending lists every row and fault that is not met, so the last line of `signoff run signoff/vfc.toml` is `SIGNOFF OPEN`, not `SIGNOFF PASS`: the converter is not signed off.
+The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. ss_cold is the tightest corner for both linearity rows, because vin_min balances the top of the fast range, where the loads take most of the supply, against the bottom of the slow range (note "Fast-range linearity and gain ratio at ss_cold" in doc/failures/). The faults check of the same run counts all three planted faults of signoff/vfc.toml: fault 1 (the slow switches on the inverted range signal) brings the gain ratio to 0.090 to 0.105 at the five corners, fault 2 (the PMOS mirror as pfet_01v8 at L = 1 um) brings model_fast to 4.96% at ss_cold, and the logic fault early_done gives 8 failures on the counter bench. Every row of signoff/vfc.toml is met and the run ends `SIGNOFF PASS`. Its figures are of the extracted layout, whose extraction gives each driver's isolated p-well junction as 5.7 fF of plain capacitance where the kit's diode gives 24.7 fF. With that difference added on each sink in a debug deck, the full scale at ss_hot is 80.6 MHz. signoff/pending lists that gap with the misses of the corner crossings and the parts of the plan not built yet (the model's delay of physical form, the run signal of the enable and the over-range behaviour).
 
-signoff/core.toml checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, the planted layout fault, and the full scale of the whole converter with the extracted core (81.6 MHz at ss_hot, the least of the five corners). The core measures 57.4 by 136.7 um (7846 um2) and is plotted in doc/layout.png.
+signoff/behaviour.toml holds the load well to the plan's limits at ss_cold, at ss, 1.98 V and -40 C, at ss_hot, at ff_hot and at ff, 1.98 V and 125 C. In the same CI run the largest forward bias of a junction into the well was 366 mV at -40 C (limit 400) and 53 mV at 125 C (limit 200), with en high or low, and the well drew under 0.001 uA at every corner (`SIGNOFF PASS`).
+
+signoff/core.toml checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, the planted layout fault, and the full scale of the whole converter with the extracted core (83.2 MHz at ss_hot, the least of the five corners). The core measures 57.4 by 136.7 um (7846 um2) and is plotted in doc/layout.png.
 
 doc/datasheet.rst has the transfer curves and the figures of each corner, doc/design_review.rst the reviews of the plan and of each change, and doc/failures/ the cause of each miss.
 
