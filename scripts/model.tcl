@@ -457,17 +457,23 @@ proc model::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc model::main {} {
+# The run folder and supply that signoff gives a command bench, with the folder made current;
+# fails where signoff left any of its variables unset.
+proc model::environment {} {
     global env
-    variable root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             error "$name is not set"
         }
     }
-    set folder $env(SIGNOFF_DIR)
-    cd $folder
-    set vdd $env(SIGNOFF_VDD)
+    cd $env(SIGNOFF_DIR)
+    return [list $env(SIGNOFF_DIR) $env(SIGNOFF_VDD)]
+}
+
+proc model::main {} {
+    global env
+    variable root
+    lassign [environment] folder vdd
     set vin_min [figures::vin_min]
     set channel [open $env(SIGNOFF_NETLIST)]
     set netlist [read $channel]

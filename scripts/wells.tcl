@@ -261,14 +261,7 @@ proc wells::figures {folder vdd probes} {
 
 proc wells::main {} {
     global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
-    set folder $env(SIGNOFF_DIR)
-    cd $folder
-    set vdd $env(SIGNOFF_VDD)
+    lassign [model::environment] folder vdd
 
     lassign [rewrite [measure::read_text $env(SIGNOFF_NETLIST) netlist]] netlist sites
     dict for {cell site} $sites {
