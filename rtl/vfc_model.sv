@@ -49,21 +49,21 @@ module vfc_model (input real vin, input logic en, input logic slow, output logic
     // typical values: the fit of the model bench at tt on the extracted core,
     // signoff sim signoff/vfc.toml model --corner tt (model_parameters.txt of that run)
     task automatic typical;
-        shift_gain = 0.998709997;
-        shift_offset = 0.730033787;
-        pair_beta = 6.28915754e-05;
-        pair_vth = 0.502880788;
-        mirror_ratio = 1.09209072;
-        c_fast = 3.14700312e-13;
-        c_slow = 2.92092463e-12;
+        shift_gain = 0.998849643;
+        shift_offset = 0.729599724;
+        pair_beta = 6.24716059e-05;
+        pair_vth = 0.500598083;
+        mirror_ratio = 1.09467898;
+        c_fast = 3.0201828e-13;
+        c_slow = 2.86381734e-12;
         points = 6;
         //          is                     swing_fast                delay_fast                swing_slow                delay_slow
-        is_table[0] = 8.41765675e-06; swing_fast[0] = 0.157859254; delay_fast[0] = 1.64815107e-09; swing_slow[0] = 0.340074652; delay_slow[0] = -1.35613891e-08;
-        is_table[1] = 1.49018424e-05; swing_fast[1] = 0.14478347; delay_fast[1] = 1.25540541e-09; swing_slow[1] = 0.31794176; delay_slow[1] = -4.05097385e-09;
-        is_table[2] = 2.29925291e-05; swing_fast[2] = 0.153188888; delay_fast[2] = 8.86397558e-10; swing_slow[2] = 0.310931637; delay_slow[2] = -1.20766491e-09;
-        is_table[3] = 3.26250743e-05; swing_fast[3] = 0.169310095; delay_fast[3] = 6.42614617e-10; swing_slow[3] = 0.312883614; delay_slow[3] = -1.71655599e-10;
-        is_table[4] = 4.37171662e-05; swing_fast[4] = 0.188948726; delay_fast[4] = 4.84465725e-10; swing_slow[4] = 0.32042785; delay_slow[4] = 2.50247405e-10;
-        is_table[5] = 5.6159875e-05; swing_fast[5] = 0.210193745; delay_fast[5] = 3.79979698e-10; swing_slow[5] = 0.331571135; delay_slow[5] = 4.35236858e-10;
+        is_table[0] = 9.47353099e-06; swing_fast[0] = 0.180598022; delay_fast[0] = 1.50810173e-09; swing_slow[0] = 0.358616315; delay_slow[0] = -1.20536108e-08;
+        is_table[1] = 1.6266286e-05; swing_fast[1] = 0.169990649; delay_fast[1] = 1.14262681e-09; swing_slow[1] = 0.340003645; delay_slow[1] = -3.87591263e-09;
+        is_table[2] = 2.46577162e-05; swing_fast[2] = 0.178667063; delay_fast[2] = 8.29204944e-10; swing_slow[2] = 0.335000144; delay_slow[2] = -1.25855763e-09;
+        is_table[3] = 3.45823257e-05; swing_fast[3] = 0.194475859; delay_fast[3] = 6.22356888e-10; swing_slow[3] = 0.338301484; delay_slow[3] = -2.56376687e-10;
+        is_table[4] = 4.59527554e-05; swing_fast[4] = 0.213689635; delay_fast[4] = 4.851405e-10; swing_slow[4] = 0.34692119; delay_slow[4] = 1.68333014e-10;
+        is_table[5] = 5.86551964e-05; swing_fast[5] = 0.234603916; delay_fast[5] = 3.92035424e-10; swing_slow[5] = 0.359004943; delay_slow[5] = 3.5998663e-10;
     endtask
 
     // a corner's fit from a parameter file; any line it cannot read stops the simulation

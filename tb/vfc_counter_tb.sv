@@ -4,7 +4,7 @@ module vfc_counter_tb;
 
     localparam real CLK_NS = 20.0;
     localparam int TIMEOUT_CYCLES = 128;
-    localparam real VIN_MIN = 0.15;
+    localparam real VIN_MIN = 0.17;
     localparam real SPAN = 0.5;
 
     logic        clk = 1'b0;
