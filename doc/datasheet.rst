@@ -356,7 +356,7 @@ A rising edge of start, seen on clk, clears done and holds the fin side in reset
 
 When fin stops (en low) or is slower than the gate, a timeout of 128 clk cycles after the gate closes freezes the fin side and returns done with the edges seen, adding the gated edges still in the synchroniser, so a fin that stops after the gate is counted in full and a fin stopped for the whole gate reads 0. done therefore follows start by about gate_cycles + 8 clk cycles and up to four fin periods, and by at most gate_cycles + 135 clk cycles (counter bench at tt: 108 cycles for a 100-cycle gate at full scale on the fast range, 235 with fin stopped).
 
-With a 2 us gate the count is 75 at vin_min and 308 at full scale on the fast range at tt. The ranges give about 230 counts of span at tt and 125 at ss_hot, so a longer gate is needed for finer codes: gate_cycles up to 4095 gives 82 us and up to 22,600 counts at ff_cold, within the 16 bits of count.
+With a 2 us gate the count is 77 at vin_min and 300 at full scale on the fast range at tt. The ranges give about 222 counts of span at tt and 123 at ss_hot, so a longer gate is needed for finer codes: gate_cycles up to 4095 gives 82 us and up to 21,200 counts at ff_cold, within the 16 bits of count.
 
 .. list-table::
    :header-rows: 1
