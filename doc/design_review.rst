@@ -252,3 +252,34 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
      - serious
      - The sweep ran before the swap. The bias spreads 0.30 to 0.67 uA (2.2:1) at the five corners, the high resistor corner adds 10.1% to res_high_po, and the top sink current at ss_hot rose 0.7% with the swap. With vin_min at 0.17 V the full scale at ss_hot is 83.2 MHz and the overdrive at vin_min at least 146 mV.
      - bench bias at five corners; fullscale_frequency and overdrive_bottom at every corner.
+
+Review of the load well bias
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The bias that the plan asks for, a share of a diode's voltage, was built in the form of the note "Load well bias": a low-density pfet_01v8 diode, a divider of two res_high_po legs, and a mirror four times the diode's width that injects into load_well. After it was built and run, a reviewer who had no part in it read only the specification, the plan's operating window and budgets, the two netlists and that note, and worked cases in ngspice decks of its own (the bias alone at every corner, crossing and supply, 20 mismatch draws, a supply ramp, and a multivibrator with ideal sinks) and by hand. It found the bias within every limit of the plan: at most 0.385 V at -40 C (the kit's sf section, 0.392 V with 3 sigma of mismatch), under 0.063 V at 125 C, at most 9.4 kohm, one operating point from 25 starts, and within 5 mV of its final value 9.5 ns after a supply ramp, never above vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - ff, 1.98 V, -40 C, bottom of the span. The bias of 0.286 V raises the drains' common mode from 1.188 to 1.251 V against the squarer's 1.25 V budget, and their peaks to 1.30 to 1.33 V.
+     - serious
+     - Not fixed. The squarer was not shown to fail: function_corners and duty_cycle hold at ff_cold on the extracted core, and the output bench passes at every crossing. The budget miss stands in signoff/pending with the swing bench's figures (1.25 to 1.33 V at ff_cold).
+     - swing bench at ff_cold and ff_hot; function_corners and duty_cycle at ff_cold.
+   * - W2
+     - The bias falls as the supply rises, 0.368 to 0.329 V at ss and -40 C from 1.62 to 1.98 V, where the plan asks for a bias that follows a diode and not vdd.
+     - minor
+     - Accepted. It moves in the safe direction for every junction limit, and the rows hold at both ends of the supply at their corners.
+     - wells bench at ss_cold and at ss, 1.98 V, -40 C.
+   * - W3
+     - The netlist's comments did not match the simulation: the injection carries 1.8 times the reference's current, not four, and the reference's vsg at ss_cold is 0.82 V.
+     - minor
+     - Comments corrected.
+     - the netlist read.
+
