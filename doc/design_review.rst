@@ -245,7 +245,7 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
    * - 24
      - A well divider that scales with vdd put 0.37 V of forward bias on the loads' sources at 1.98 V and 125 C, and its 45 kohm let well current turn the parasitic pnp on. The drains also rise by the loads' threshold drop, which voided the squarer's input budget at ff.
      - serious
-     - vfc_wellbias takes a share of a pfet_01v8 diode's vsg at low density, and a mirror four times the diode injects into the well as that vsg falls, so the bias falls steeply with temperature and falls as the supply rises (note "Load well bias"). Its output resistance is 7.7 kohm at ss and -40 C and 2.9 kohm at ss and 125 C (a deck of the bias alone), decoupled to vdd by 0.22 pF. The largest forward bias is 366 mV at ss_cold and 327 mV at ss, 1.98 V, -40 C, and 53, 33 and 28 mV at ss_hot, ff_hot and ff, 1.98 V, 125 C. The well draws under 0.001 uA everywhere, running or with en low. On the swing bench (schematic multivibrator with the well bias, Is of 4 to 25 uA) the drains sit at 1.25 to 1.33 V at ff_cold and 1.15 to 1.27 V at ff_hot, up to 0.08 V over the squarer's 1.25 V budget, and function_corners and duty_cycle still hold at both corners.
+     - vfc_wellbias takes a share of a pfet_01v8 diode's vsg at low density, and a mirror of four times the diode's width injects into the well as that vsg falls, so the bias falls steeply with temperature and falls as the supply rises (note "Load well bias"). Its output resistance is 7.7 kohm at ss and -40 C and 2.9 kohm at ss and 125 C (a deck of the bias alone), decoupled to vdd by 0.22 pF. The largest forward bias is 366 mV at ss_cold and 327 mV at ss, 1.98 V, -40 C, and 53, 33 and 28 mV at ss_hot, ff_hot and ff, 1.98 V, 125 C. The well draws under 0.001 uA everywhere, running or with en low. On the swing bench (schematic multivibrator with the well bias, Is of 4 to 25 uA) the drains sit at 1.25 to 1.33 V at ff_cold and 1.15 to 1.27 V at ff_hot, up to 0.08 V over the squarer's 1.25 V budget, and function_corners and duty_cycle still hold at both corners.
      - the wells bench in signoff/behaviour.toml (well_current, forward_bias_cold and forward_bias_hot rows, with en low too); function_corners and duty_cycle at ff_cold and ff_hot; the swing bench's drain level at ff_cold and ff_hot.
    * - 26
      - res_high_po for the shifter's bias spreads (vdd - Vsg) / R about 2.9:1 over the corners, and its high corner and coefficient lower the ss_hot full scale.

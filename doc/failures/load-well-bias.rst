@@ -44,7 +44,7 @@ Failures
 Fix
 ---
 
-A second pfet, four times the reference and on its gate, injects current from vdd into load_well. Its current grows as the reference's vsg falls, and the divider's output moves down by that current times its output resistance, so the bias falls steeply with temperature. The output resistance, with the mirror on the node, is 7.7 kohm at ss and -40 C and 2.9 kohm at ss and 125 C (a deck of the bias alone with a 1 uA step into load_well, nominal resistors), inside the 10 kohm of the plan with the high resistor corner's 10% added. The injection needs vsd, so it can never lift the well above vdd, and at a higher supply it injects more, so 1.98 V lowers the bias rather than raising it. Both legs are straight res_high_po.
+A second pfet, four times the reference's width and on its gate, injects current from vdd into load_well. At its low vsd it carries about 1.8 times the reference's current. Its current grows as the reference's vsg falls, and the divider's output moves down by that current times its output resistance, so the bias falls steeply with temperature. The output resistance, with the mirror on the node, is 7.7 kohm at ss and -40 C and 2.9 kohm at ss and 125 C (a deck of the bias alone with a 1 uA step into load_well, nominal resistors), inside the 10 kohm of the plan with the high resistor corner's 10% added. The injection needs vsd, so it can never lift the well above vdd, and at a higher supply it injects more, so 1.98 V lowers the bias rather than raising it. Both legs are straight res_high_po.
 
 .. list-table::
    :header-rows: 1

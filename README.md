@@ -4,7 +4,7 @@ semitone-vfc is a voltage-to-frequency converter macro for SKY130. It turns an a
 
 The converter is a square-law linearised relaxation oscillator after the v.c.o. of "Integrated voltage-controlled oscillator circuit using single-channel m.o.s. technology" (S. Can and C.A.T. Salama, IEE Journal on Electronic Circuits and Systems, 1978, equations 5 to 9). A matched nfet_01v8 pair in saturation sets the charging current Is of a source-coupled multivibrator, and Is is square-law in the pair's overdrive. In the article's analysis the multivibrator swings its timing capacitor by an amount that grows with the square root of Is, so that the frequency grows with the square root of Is and becomes linear in the input. The loads of this design are not in strong inversion over the whole span, and the measured swing does not follow that law. On the swing bench at tt (`make swing`, schematic, with the wiring of the drawn core added as capacitors) the swing across the capacitor falls from 123 mV at 4 uA to 76 mV at 18 uA, where the regeneration aid's fixed tail sets most of the drain swing, and then grows only as about Is to the power 0.25, to 92 mV at 40 uA. The frequency therefore grows faster than the square root of Is over the lower part of the span. The switching delay, 42 to 47 fC divided by Is at tt (11.7 ns at 4 uA, 1.08 ns at 40 uA), bends the top of the span the other way, and the converter's linearity comes from the balance of the two. The shifter's overdrive rises with temperature, so the pair current at the top of the span is 1.53 times higher at ss_cold than at ss_hot (bench bias), against 1.87 with the earlier shifter bias, which followed the mobility.
 
-At ss_cold the pfet_01v8 loads take about 1 V of the 1.62 V supply, which left the sinks in triode at the top of the fast range. The loads and the enable clamp therefore sit in an n-well of their own, load_well, which vfc_wellbias forward-biases to lower their threshold where the supply is short. vfc_wellbias takes a share of a low-density pfet_01v8 diode's vsg through a resistor divider, and a mirror four times the diode injects current into the divider's output as that vsg falls, so the bias is 0.37 V at ss_cold and 0.03 to 0.05 V at 125 C, and falls as the supply rises (wells bench of signoff/behaviour.toml, extracted core).
+At ss_cold the pfet_01v8 loads take about 1 V of the 1.62 V supply, which left the sinks in triode at the top of the fast range. The loads and the enable clamp therefore sit in an n-well of their own, load_well, which vfc_wellbias forward-biases to lower their threshold where the supply is short. vfc_wellbias takes a share of a low-density pfet_01v8 diode's vsg through a resistor divider, and a mirror of four times the diode's width injects current into the divider's output as that vsg falls, so the bias is 0.37 V at ss_cold and 0.03 to 0.05 V at 125 C, and falls as the supply rises (wells bench of signoff/behaviour.toml, extracted core).
 
 ```
  vin ──► vfc_shifter ──vg──► ┌──────────────── vfc_core ─────────────────┐
