@@ -339,12 +339,13 @@ proc model::finish {folder run} {
 
     # the log names the cause where there is one, so it is read before the exit status
     set path [file join $folder $deck.log]
-    if {[file exists $path]} {
-        set log [measure::read_text $path log]
-        foreach pattern {{(?i)timestep too small.*$} {(?i)^\s*error\M.*$} {(?i)simulation\(s\) aborted.*$} {(?i)no such vector.*$}} {
-            if {[regexp -line -- $pattern $log line]} {
-                error "ngspice $deck.sp: [string trim $line] (see $deck.log)"
-            }
+    if {![file exists $path]} {
+        error "ngspice $deck.sp left no log [expr {$failed ? "and failed: $message" : ""}]"
+    }
+    set log [measure::read_text $path log]
+    foreach pattern {{(?i)timestep too small.*$} {(?i)^\s*error\M.*$} {(?i)simulation\(s\) aborted.*$} {(?i)no such vector.*$}} {
+        if {[regexp -line -- $pattern $log line]} {
+            error "ngspice $deck.sp: [string trim $line] (see $deck.log)"
         }
     }
     if {$failed} {
@@ -475,9 +476,7 @@ proc model::main {} {
     variable root
     lassign [environment] folder vdd
     set vin_min [figures::vin_min]
-    set channel [open $env(SIGNOFF_NETLIST)]
-    set netlist [read $channel]
-    close $channel
+    set netlist [measure::read_text $env(SIGNOFF_NETLIST) netlist]
 
     # The transistors of the whole converter run beside the blocks, the fast range in one
     # run and each slow-range point in a run of its own, because those are the longest.

@@ -283,6 +283,12 @@ test finish-error-line {an error line in the log of a run that exits cleanly fai
     model::finish $folder [fake_run $folder wrong "Circuit: x\nError: no such vector v(y)\n" 0]
 } -returnCodes error -result {ngspice wrong.sp: Error: no such vector v(y) (see wrong.log)}
 
+test finish-no-log {a run that exits cleanly but leaves no log fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] finish]
+    file delete [file join $folder silent.log]
+    model::finish $folder [list [open |[list sh -c "exit 0"] r] silent]
+} -returnCodes error -match glob -result {ngspice silent.sp left no log*}
+
 test finish-clean {a clean run passes} -body {
     set folder [file join [tcltest::temporaryDirectory] finish]
     model::finish $folder [fake_run $folder clean "Circuit: x\nNo. of Data Rows : 10\n" 0]
