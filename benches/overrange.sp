@@ -16,7 +16,7 @@ while step < 40
   if @vsource[dc] > supply + 1e-3
     break
   end
-  tran 20p 200n
+  tran 20p 120n
   wrdata over_{$&step}.data v(fout)
   let step = step + 1
 end

@@ -172,13 +172,45 @@ proc figures::tempco {folder vdd} {
     say ppm_per_c [expr {1e6 * $spread / $frequency(27) / 165.0}]
 }
 
+# fast range from the top of the span to vdd in steps of a tenth of the span, as the deck
+# writes them; a step where fout stops counts as 0 MHz
+proc figures::overrange {folder vdd} {
+    variable span
+    set top [expr {[vin_min] + $span}]
+    set steps [expr {int(floor(($vdd + 1e-3 - $top) / (0.1 * $span))) + 1}]
+    if {$steps < 2} {
+        error "vdd $vdd leaves no input above the span"
+    }
+
+    set frequencies {}
+    set stopped 0
+    for {set step 0} {$step < $steps} {incr step} {
+        lassign [point $folder over_$step $vdd] frequency swings
+        if {!$swings || $frequency <= 0} {
+            set frequency 0.0
+            incr stopped
+        }
+        lappend frequencies $frequency
+    }
+
+    set full [lindex $frequencies 0]
+    if {$full <= 0} {
+        error "fout stops at the top of the span"
+    }
+    set sorted [lsort -real $frequencies]
+    say fullscale_mhz [expr {$full / 1e6}]
+    say lowest_pct [expr {100.0 * [lindex $sorted 0] / $full}]
+    say highest_mhz [expr {[lindex $sorted end] / 1e6}]
+    say stopped_steps $stopped
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
         puts stderr "usage: tclsh scripts/figures.tcl BENCH \[FOLDER\]"
         exit 2
     }
     set bench [lindex $argv 0]
-    if {$bench ni {function fullscale gain linearity startup cosim tempco}} {
+    if {$bench ni {function fullscale gain linearity startup cosim tempco overrange}} {
         puts stderr "no figures for bench $bench"
         exit 2
     }
