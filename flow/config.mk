@@ -7,7 +7,7 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/vfc_counter.sdc
 
 # adders left to ABC, which maps for the fin period
 export ADDER_MAP_FILE :=
-export ABC_CLOCK_PERIOD_IN_PS = 3000
+export ABC_CLOCK_PERIOD_IN_PS = 2100
 
 # the stock flow unsets SDC_FILE before clock tree synthesis
 export COUNTER_SDC = $(SDC_FILE)

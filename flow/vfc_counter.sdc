@@ -1,7 +1,7 @@
 source /opt/signoff/sdc.tcl
 
 set reference_period 20.0
-set fin_period 3.0
+set fin_period 2.1
 
 create_clock -name clk -period $reference_period [get_ports clk]
 create_clock -name fin -period $fin_period [get_ports fin]

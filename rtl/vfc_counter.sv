@@ -27,7 +27,7 @@ module vfc_counter #(
     logic        gate_meta, gate_fin;
     logic        active, closing, ready;
     logic [1:0]  prescale;
-    logic        carry;
+    logic        carry, land;
     logic [13:0] upper;
     logic [13:0] local_ones, next_local;
     logic [2:0]  group_ones, next_group;
@@ -162,6 +162,9 @@ module vfc_counter #(
     // prescaler and registered carry
     // Carries land four fin edges apart, so the bits that a carry flips are registered
     // two edges behind upper, and the carry itself drives no ripple chain.
+    // Only carry keeps an enable, which keeps a mux behind a fanout of fifty off the fin
+    // period. upper lands land, a copy of carry that fin_freeze clears, so that nothing the
+    // timeout reads moves once frozen.
     always_ff @(posedge fin or posedge fin_clear)
         if (fin_clear) begin
             prescale   <= '0;
@@ -170,13 +173,18 @@ module vfc_counter #(
             local_ones <= 14'h1111;
             group_ones <= '0;
             flips      <= 14'd1;
-        end else if (gate_fin || active) begin
-            prescale   <= gate_fin ? prescale + 1'b1 : prescale;
-            carry      <= gate_fin && (prescale == 2'd3);
-            upper      <= upper ^ (flips & {14{carry}});
+        end else begin
+            prescale   <= prescale + 2'(gate_fin);
+            if (gate_fin || active)
+                carry  <= gate_fin && (prescale == 2'd3);
+            upper      <= upper ^ (flips & {14{land}});
             local_ones <= next_local;
             group_ones <= next_group;
             flips      <= next_flips;
         end
+
+    always_ff @(posedge fin or posedge fin_freeze)
+        if (fin_freeze) land <= 1'b0;
+        else            land <= gate_fin && (prescale == 2'd3);
 
 endmodule
