@@ -15,8 +15,8 @@ Clock Period    Notes
 ===== ========= ====================================================================================
 clk   20 ns     reference clock; start and gate_cycles arrive, and count and done leave, 4 ns after
                 the mean clock arrival at the registers
-fin   3.0 ns    the highest full-scale fout of any corner (275.9 MHz, ff_cold on the extracted core)
-                with 10% added, rounded down
+fin   2.1 ns    the highest fout of any corner at any input up to vdd (423.6 MHz at ff_cold, overrange
+                bench on the extracted core) with 10% added, rounded down
 ===== ========= ====================================================================================
 
 clk and fin are asynchronous clock groups, because the gate reaches the fin domain through a
@@ -45,28 +45,32 @@ Synthesis maps at typical. OpenSTA then loads one corner at a time with the rout
 flow's OpenRCX parasitics (6_final.v and 6_final.spef). The parasitics are extracted once, with
 the platform's nominal rules, for both corners.
 
-The adders are left to ABC, which maps them for the fin period, rather than to the kit's chain of
-half adders. The fin side's upper count has no adder at all. A carry from the prescaler lands four
-fin edges after the last one, so the bits that it flips are registered ahead of it from upper in
-two stages over groups of four bits, and the carry drives one gate into each bit.
+The adders are left to ABC, which maps them for the fin period (ABC_CLOCK_PERIOD_IN_PS follows
+fin_period), rather than to the kit's chain of half adders. The fin side's upper count has no adder
+at all. A carry from the prescaler lands four fin edges after the last one, so the bits that it
+flips are registered ahead of it from upper in two stages over groups of four bits, and the carry
+drives one gate into each bit. Of the fin flops only carry has an enable. upper takes the carry from
+land, a copy that fin_freeze clears, and the prefix stages run on every fin edge, so no enable fans
+out to the fin side.
 
 Results
 -------
 
-The bench prints the following figures. The values are from one run of ``tclsh flow/run.tcl``
-on the counter as committed.
+The bench prints the following figures. The values are from one run of
+``signoff sim signoff/vfc.toml flow`` on the counter as committed, with fin at 2.1 ns.
 
 ====================== ===================================================== ======
 Figure                 Definition                                            Value
 ====================== ===================================================== ======
 violations             routing DRC after the last iteration, plus nets that  0
                        break the antenna rule
-setup_slack_slow_ns    worst setup slack at slow                             0.228
-hold_slack_slow_ns     worst hold slack at slow                              0.220
-setup_slack_fast_ns    worst setup slack at fast                             1.976
-hold_slack_fast_ns     worst hold slack at fast                              0.101
+setup_slack_slow_ns    worst setup slack at slow                             0.067
+hold_slack_slow_ns     worst hold slack at slow                              0.206
+setup_slack_fast_ns    worst setup slack at fast                             1.334
+hold_slack_fast_ns     worst hold slack at fast                              0.093
 ====================== ===================================================== ======
 
-The critical path is gate_fin into the enables of the fin-side registers, at slow. Synthesis gives
-96 flops and 4897 um^2 of cells, placed at 41% utilisation. One run takes about 2 min 20 s on two
-cores. GDS DRC and LVS of the counter are not run.
+The critical path runs from group_ones through one gate into flips, at slow, where a flop's
+clock-to-output takes 0.9 ns of the 2.1 ns period. Synthesis gives 97 flops and 4629 um^2 of cells,
+placed at 42% utilisation. One run takes about 2 min 40 s on two cores. GDS DRC and LVS of the
+counter are not run.

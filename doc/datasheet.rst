@@ -247,6 +247,53 @@ Under mismatch (20 fixed-seed samples at tt) the gain ratio lies between 10.43 a
 
 ss_cold is the tightest corner for both linearity rows. There the loads take most of the supply at the top of the fast range, and the slow range bends at the bottom, and vin_min balances the two (the note "Fast-range linearity and gain ratio at ss_cold"). The temperature coefficient is a stretch row, printed and not gating.
 
+Over-range
+~~~~~~~~~~
+
+Above the span the pair current keeps rising with the input until vg reaches vdd, where the shifter's current source has no Vsd left, and the rate is flat from there to an input of vdd. The rate must never fall below the full scale of the same corner and never stop, so an input above the span always reads at or above the full-scale code. The overrange bench (``signoff sim signoff/vfc.toml overrange --corner C``, one run at each corner outside the whole run, extracted core) steps the input on the fast range from the top of the span to vdd by 50 mV, each step a 120 ns transient from the clamped state read over its last four periods. Its first step repeats the full-scale row above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fout at full scale
+     - lowest fout above it
+     - highest fout
+     - input within 1% of the highest
+     - steps stopped
+   * - tt
+     - 149.9 MHz
+     - 100%
+     - 229.7 MHz
+     - 1.17 V
+     - 0 of 23
+   * - ss_cold
+     - 127.4 MHz
+     - 100%
+     - 150.3 MHz
+     - 0.92 V
+     - 0 of 20
+   * - ss_hot
+     - 83.2 MHz
+     - 100%
+     - 111.7 MHz
+     - 1.07 V
+     - 0 of 20
+   * - ff_cold
+     - 258.5 MHz
+     - 100%
+     - 423.6 MHz
+     - 1.32 V
+     - 0 of 27
+   * - ff_hot
+     - 136.2 MHz
+     - 100%
+     - 185.3 MHz
+     - 1.12 V
+     - 0 of 20
+
+The lowest fout is in percent of the full scale of the same run. The rate rises at every step up to the flat part, and the flat part stays within 0.01% of the highest rate. The highest rate sets the counter's fin constraint.
+
 Transfer curves
 ---------------
 
@@ -356,7 +403,7 @@ A rising edge of start, seen on clk, clears done and holds the fin side in reset
 
 When fin stops (en low) or is slower than the gate, a timeout of 128 clk cycles after the gate closes freezes the fin side and returns done with the edges seen, adding the gated edges still in the synchroniser, so a fin that stops after the gate is counted in full and a fin stopped for the whole gate reads 0. done therefore follows start by about gate_cycles + 8 clk cycles and up to four fin periods, and by at most gate_cycles + 135 clk cycles (counter bench at tt: 108 cycles for a 100-cycle gate at full scale on the fast range, 235 with fin stopped).
 
-With a 2 us gate the count is 77 at vin_min and 300 at full scale on the fast range at tt. The ranges give about 222 counts of span at tt and 123 at ss_hot, so a longer gate is needed for finer codes: gate_cycles up to 4095 gives 82 us and up to 21,200 counts at ff_cold, within the 16 bits of count.
+With a 2 us gate the count is 77 at vin_min and 300 at full scale on the fast range at tt. The ranges give about 222 counts of span at tt and 123 at ss_hot, so a longer gate is needed for finer codes: gate_cycles up to 4095 gives 82 us and up to 21,200 counts at ff_cold at full scale, and about 34,700 with the input above the span, within the 16 bits of count.
 
 .. list-table::
    :header-rows: 1
@@ -370,11 +417,11 @@ With a 2 us gate the count is 77 at vin_min and 300 at full scale on the fast ra
    * - reset test: every input unknown or toggling under reset
      - 0 output bits unknown after reset (limit 0)
      - ``signoff sim signoff/vfc.toml reset``, Icarus
-   * - stock OpenROAD flow on sky130hd, clk at 20 ns and fin at 3.0 ns, OpenSTA with a 5% derate
-     - 0 routing and antenna violations; setup slack 0.228 ns slow and 1.976 ns fast; hold slack 0.220 ns slow and 0.101 ns fast
+   * - stock OpenROAD flow on sky130hd, clk at 20 ns and fin at 2.1 ns, OpenSTA with a 5% derate
+     - 0 routing and antenna violations; setup slack 0.067 ns slow and 1.334 ns fast; hold slack 0.206 ns slow and 0.093 ns fast
      - ``signoff sim signoff/vfc.toml flow`` (flow/run.tcl)
 
-fin is constrained at 3.0 ns, the period of 1.1 times the highest full scale of any corner (275.9 MHz at ff_cold) rounded down. doc/counter_flow.rst gives the constraints and corners of the flow.
+fin is constrained at 2.1 ns, the period of 1.1 times the highest rate of any corner at any input up to vdd, rounded down. That rate is 423.6 MHz, at ff_cold with the input from 1.57 V to vdd, from the overrange bench on the extracted core (section "Over-range" above). The constraints and corners of the flow are given in the document "Counter flow".
 
 Model
 -----
