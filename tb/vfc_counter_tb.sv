@@ -22,8 +22,8 @@ module vfc_counter_tb;
 
     vfc_model model (.vin(vin), .en(en), .slow(slow), .fout(model_fin));
 
-    // a 278 MHz fin, near the highest full scale of any corner, for the counter's top bits
-    always #1.8 direct_fin = direct && en && !direct_fin;
+    // a 424 MHz fin, the highest rate at any corner with the input up to vdd, for the counter's top bits
+    always #1.18 direct_fin = direct && en && !direct_fin;
     assign fin = direct ? direct_fin : model_fin;
 
     vfc_counter counter (
@@ -184,7 +184,7 @@ module vfc_counter_tb;
         run_case("fast_longest_gate_top", VIN_MIN + SPAN, 1'b0, 1'b1, 0.125, 4095);
         run_case("fast_longest_gate_mid", VIN_MIN + SPAN / 2, 1'b0, 1'b1, 0.625, 4095);
         direct = 1'b1;
-        run_case("direct_278mhz_longest_gate", VIN_MIN + SPAN, 1'b0, 1'b1, 0.4, 4095);
+        run_case("direct_424mhz_longest_gate", VIN_MIN + SPAN, 1'b0, 1'b1, 0.4, 4095);
         direct = 1'b0;
         for (int gate = 1; gate <= 3; gate++)
             run_case($sformatf("fast_gate_%0d", gate), VIN_MIN + SPAN, 1'b0, 1'b1, 0.3, gate);
