@@ -211,7 +211,7 @@ The extracted core stopped at 90 and 100% of the span at ss_cold, with both sour
 Review of the drawn core
 ------------------------
 
-The whole converter with vfc_core drawn and extracted was reviewed in three parts by reviewers who had no part in the design: the headroom at ss_cold with trial decks on copies of the extracted netlist, the netlists, model and fixture against the kit's model cards, and the behaviour outside the rows. A last reviewer read the changed plan alone. The rows below are the findings that the load well, the shifter bias and the fixture answer. Findings 16, 18, 19, 20, 23 and 25 (the model's delay, the enable and the over-range input) are not built yet and stand in signoff/pending. Unless a row says otherwise, its figures come from ``signoff sim signoff/vfc.toml BENCH --samples 0`` on the drawn core, extracted, at the five corners.
+The whole converter with vfc_core drawn and extracted was reviewed in three parts by reviewers who had no part in the design: the headroom at ss_cold with trial decks on copies of the extracted netlist, the netlists, model and fixture against the kit's model cards, and the behaviour outside the rows. A last reviewer read the changed plan alone. The rows below are the findings that the load well, the shifter bias, the fixture, the model's delay, the enable logic and the over-range input answer. Finding 16 is superseded by finding 24. Unless a row says otherwise, its figures come from ``signoff sim signoff/vfc.toml BENCH --samples 0`` on the drawn core, extracted, at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +232,11 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
      - serious
      - A one-resistor sweep (bench resistors) showed that ngspice applies res_high_po's coefficient (0.972 times at -40 C and 1.061 times at 125 C) and its thermal noise, and not res_xhigh_po's. The shifter is biased through res_high_po_0p35 of 350 um, with no res_xhigh_po left in ip/. The source keeps a Vsd of 227 mV or more, 173 mV over its Vdsat, at every corner (note "Shifter bias resistor"). The finding's 83 and 41 mV were Vsd over Vdsat.
      - bench bias at five corners, bench noise, tempco at tt.
+   * - 20
+     - Input above the span at ss_cold, before the load well. The rate fell from 105 MHz at the top of the span to 92.5 MHz 0.15 V over it and stopped from 0.175 V over, and at ff_cold it reached 452 MHz, beyond the 3.0 ns at which the counter was timed.
+     - serious
+     - No circuit was added. With the load well the sinks keep their headroom above the span, and the rate rises with the input until vg reaches vdd and the shifter's source runs out of Vsd, then stays flat to vdd within 0.01%. From the top of the span to vdd the lowest rate is 100% of full scale at all five corners, with no stop, and the highest rates are 229.7 MHz at tt, 150.3 at ss_cold, 111.7 at ss_hot, 423.6 at ff_cold and 185.3 at ff_hot. The counter's fin domain is timed at 2.1 ns, and the flow closes with 0.067 ns of setup slack at its slow corner, after the fin side's enable was kept to the carry alone (note "Counter fin enable").
+     - bench overrange at the five corners (rows overrange_lowest, overrange_stops and overrange_counter_rate of signoff/behaviour.toml); the flow bench's slack; the counter bench's direct case at 424 MHz.
    * - 21
      - Each driver's isolated p-well junction to the deep n-well extracts at 5.7 fF, against 25 to 35 fF from the kit's diode, on the timing nodes.
      - serious
@@ -242,6 +247,11 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
      - minor
      - The fixture, the swing and output benches and the model bench's core deck drive en and slow through 50 ohm with 1 ns edges.
      - every bench that includes the fixture.
+   * - 23
+     - A current limit on the pair at about 1.2 times full scale. In series it sits in triode inside the span and lowers the full scale at ss_hot by 7 to 12%, and as a shunt it needs a knee sharper than MOS devices give.
+     - fatal
+     - No limiter was built, and nothing sits in series with the pair, the mirrors or the sinks. The over-range input is answered by the rate itself (finding 20), and the full scale at ss_hot stays 83.2 MHz.
+     - bench overrange at the five corners; fullscale_frequency at ss_hot.
    * - 24
      - A well divider that scales with vdd put 0.37 V of forward bias on the loads' sources at 1.98 V and 125 C, and its 45 kohm let well current turn the parasitic pnp on. The drains also rise by the loads' threshold drop, which voided the squarer's input budget at ff.
      - serious
