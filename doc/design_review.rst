@@ -235,7 +235,7 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
    * - 20
      - Input above the span at ss_cold, before the load well. The rate fell from 105 MHz at the top of the span to 92.5 MHz 0.15 V over it and stopped from 0.175 V over, and at ff_cold it reached 452 MHz, beyond the 3.0 ns at which the counter was timed.
      - serious
-     - No circuit was added. With the load well the sinks keep their headroom above the span, and the rate rises with the input until vg reaches vdd and the shifter's source runs out of Vsd, then stays flat to vdd within 0.01%. From the top of the span to vdd the lowest rate is 100% of full scale at all five corners, with no stop, and the highest rates are 229.7 MHz at tt, 150.3 at ss_cold, 111.7 at ss_hot, 423.6 at ff_cold and 185.3 at ff_hot. The counter's fin domain is timed at 2.1 ns, and the flow closes with 0.067 ns of setup slack at its slow corner, after the fin side's enable was kept to the carry alone (note "Counter fin enable").
+     - No circuit was added. With the load well the sinks keep their headroom above the span, and the rate rises with the input until vg reaches vdd and the shifter's source runs out of Vsd, then stays flat to vdd within 0.01%. From the top of the span to vdd the lowest rate is 100% of full scale at all five corners, with no stop, and the highest rates are 229.7 MHz at tt, 150.3 at ss_cold, 111.7 at ss_hot, 423.6 at ff_cold and 185.3 at ff_hot. The counter's fin domain is timed at 2.1 ns, and the flow closes with 0.067 ns of setup slack at its slow corner, after the fin side's enable was kept to the carry alone (note "Counter misses its fin period at the slow corner").
      - bench overrange at the five corners (rows overrange_lowest, overrange_stops and overrange_counter_rate of signoff/behaviour.toml); the flow bench's slack; the counter bench's direct case at 424 MHz.
    * - 21
      - Each driver's isolated p-well junction to the deep n-well extracts at 5.7 fF, against 25 to 35 fF from the kit's diode, on the timing nodes.
