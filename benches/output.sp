@@ -25,7 +25,9 @@ rsource_b source_b drain_b 5k
 ven en_source 0 pulse(0 {vdd} {enable_time} 1n 1n 1 2)
 ren en_source en 50
 
-xdut vdd 0 drain_a drain_b en fout vfc_output
+xdut vdd 0 drain_a drain_b en run fout vfc_output
+* the core's clamp gates and wiring
+crun run 0 20f
 cload fout 0 100f
 
 .control

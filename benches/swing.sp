@@ -16,15 +16,15 @@ xsink_b sink_b mirror 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 p
 
 * enable and range
 venable enable_source 0 pwl(0 0 2n 0 3n {vdd})
-renable enable_source en 50
+renable enable_source run 50
 vslow slow_source 0 {range*vdd}
 rslow slow_source slow 50
 
-xdut vdd 0 sink_a sink_b slow en load_well drain_a drain_b vfc_multivibrator
+xdut vdd 0 sink_a sink_b slow run load_well drain_a drain_b vfc_multivibrator
 xwellbias vdd 0 load_well vfc_wellbias
 
 * the output stage as the drain load, and the wiring of the drawn core
-xoutput vdd 0 drain_a drain_b en fout vfc_output
+xoutput vdd 0 drain_a drain_b run output_run fout vfc_output
 cload fout 0 100f
 cwire_a drain_a 0 17f
 cwire_b drain_b 0 17f
@@ -69,7 +69,7 @@ set stopped = 0
 
 * fast range, fixed currents and then the pair's currents over the span
 * figures come from the twelfth to seventeenth rising crossings, late enough that a
-* ringing that decays after en rises is not taken for an oscillation
+* ringing that decays after run rises is not taken for an oscillation
 set index = 0
 foreach ua $points $span_points
   let count = $index + 1

@@ -3,6 +3,6 @@
 
 .subckt vfc vdd vss vin en slow fout
 xshifter vdd vss vin vg vfc_shifter
-xcore vdd vss vg en slow drain_a drain_b vfc_core
-xoutput vdd vss drain_a drain_b en fout vfc_output
+xcore vdd vss vg run slow drain_a drain_b vfc_core
+xoutput vdd vss drain_a drain_b en run fout vfc_output
 .ends

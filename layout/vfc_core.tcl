@@ -778,7 +778,7 @@ gates short bottom {0}
 via1 $x_en [pady short top]
 via2 $x_en [pady short top]
 vwire m3 $x_en [pady clamp top] [pady short top]
-pin en m3 $x_en [expr {([pady clamp top] + [pady short top]) / 2.0}]
+pin run m3 $x_en [expr {([pady clamp top] + [pady short top]) / 2.0}]
 
 # the short's vdd well, tied from the clamp's source across the loads' well
 set x [strip clamp 0]

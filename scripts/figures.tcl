@@ -127,10 +127,16 @@ proc figures::startup {folder vdd} {
     if {[llength $enable] != 1} {
         error "en rises [llength $enable] times, not once"
     }
+
+    # the run must start from the clamped state
+    set low_until [lindex [measure::crossings $times [measure::column $waveform v(en)] [expr {0.01 * $vdd}] rise] 0]
+    set run [measure::peak $times [measure::column $waveform v(xdut.run)] 0 $low_until]
+    if {$run > 0.1 * $vdd} {
+        error "run reaches [format %.3g $run] V before en rises, so the core does not start clamped"
+    }
     say start_ns [expr {1e9 * [measure::startup $times $values $vdd [lindex $enable 0]]}]
 
     # supply current with en low, over the 10 ns before en starts to rise
-    set low_until [lindex [measure::crossings $times [measure::column $waveform v(en)] [expr {0.01 * $vdd}] rise] 0]
     set current [measure::column $waveform i(vdd)]
     say standby_ua [expr {-1e6 * [measure::mean $times $current [expr {$low_until - 10e-9}] $low_until]}]
 }
@@ -172,13 +178,127 @@ proc figures::tempco {folder vdd} {
     say ppm_per_c [expr {1e6 * $spread / $frequency(27) / 165.0}]
 }
 
+# times between successive crossings of half the supply, each as start, end and the level
+# held, high or low; with open set, the stretches before the first and after the last
+# crossing count too
+proc figures::pulses {times values vdd {open 0}} {
+    set level [expr {$vdd / 2.0}]
+    set edges {}
+    foreach direction {rise fall} {
+        foreach time [measure::crossings $times $values $level $direction] {
+            lappend edges [list $time $direction]
+        }
+    }
+    set edges [lsort -real -index 0 $edges]
+    set result {}
+    if {$open && [llength $edges] > 0} {
+        set held [expr {[lindex $edges 0 1] eq "rise" ? "low" : "high"}]
+        lappend result [list [lindex $times 0] [lindex $edges 0 0] $held]
+    }
+    foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        lappend result [list [lindex $edge 0] [lindex $next 0] [expr {[lindex $edge 1] eq "rise" ? "high" : "low"}]]
+    }
+    if {$open && [llength $edges] > 0} {
+        set held [expr {[lindex $edges end 1] eq "rise" ? "high" : "low"}]
+        lappend result [list [lindex $edges end 0] [lindex $times end] $held]
+    }
+    return $result
+}
+
+proc figures::running_period {folder vdd} {
+    lassign [fout [load $folder running]] times values
+    return [expr {1.0 / [measure::frequency $times $values $vdd]}]
+}
+
+proc figures::enable {folder vdd} {
+    set period [running_period $folder $vdd]
+    set shortest ""
+    set stop 0.0
+    foreach phase {0 1 2 3 4 5 6 7} {
+        set waveform [load $folder phase_$phase]
+        lassign [fout $waveform] times values
+        set enable [measure::column $waveform v(en)]
+        set falls [measure::crossings $times $enable [expr {$vdd / 2.0}] fall]
+        set rises [measure::crossings $times $enable [expr {$vdd / 2.0}] rise]
+        if {[llength $falls] != 1 || [llength $rises] != 2} {
+            error "en falls [llength $falls] and rises [llength $rises] times in phase $phase, not once and twice"
+        }
+        set disabled [lindex $falls 0]
+        set enabled [lindex $rises 1]
+
+        # run must fall while en is low
+        set run [measure::column $waveform v(xdut.run)]
+        set lowest [expr {-[measure::peak $times [lmap level $run {expr {-$level}}] $disabled $enabled]}]
+        if {$lowest > 0.1 * $vdd} {
+            error "run stays at [format %.3g $lowest] V or more while en is low in phase $phase"
+        }
+
+        # every high and low time from the first rise on, but for the low time that holds the
+        # re-enable; the converter must run again after it
+        set falls_before [lmap edge [measure::crossings $times $values [expr {$vdd / 2.0}] fall] {
+            expr {$edge < $enabled ? $edge : [continue]}
+        }]
+        set restarts [lmap edge [measure::crossings $times $values [expr {$vdd / 2.0}] rise] {
+            expr {$edge > $enabled ? $edge : [continue]}
+        }]
+        if {[llength $restarts] < 4} {
+            error "fout rises [llength $restarts] times after en rises again in phase $phase"
+        }
+        foreach pulse [pulses $times $values $vdd] {
+            lassign $pulse start end held
+            if {$start < $enabled && $end > $enabled} {
+                continue
+            }
+            set width [expr {$end - $start}]
+            if {$shortest eq "" || $width < $shortest} {
+                set shortest $width
+            }
+        }
+        set stop [expr {max($stop, [lindex $falls_before end] - $disabled)}]
+    }
+    say shortest_pulse_ns [expr {1e9 * $shortest}]
+    say stop_ns [expr {1e9 * $stop}]
+    say period_ns [expr {1e9 * $period}]
+    say pulse_ratio [expr {$shortest / $period}]
+}
+
+proc figures::enable_stalled {folder vdd} {
+    set period [running_period $folder $vdd]
+    set waveform [load $folder stalled]
+    lassign [fout $waveform] times values
+    set run [measure::column $waveform v(xdut.run)]
+    if {[lindex $values 0] < $vdd / 2.0 || [lindex $run 0] < $vdd / 2.0} {
+        error "the stalled run starts with fout at [format %.3g [lindex $values 0]] V and run at [format %.3g [lindex $run 0]] V, not both high"
+    }
+    set shortest ""
+    foreach pulse [pulses $times $values $vdd 1] {
+        lassign $pulse start end
+        if {$shortest eq "" || $end - $start < $shortest} {
+            set shortest [expr {$end - $start}]
+        }
+    }
+    if {$shortest eq ""} {
+        error "fout never falls in the stalled run"
+    }
+    set timeout [lindex [measure::crossings $times $run [expr {$vdd / 2.0}] fall] 0]
+    if {$timeout eq ""} {
+        set timeout 0.0
+    }
+    say stalled_fout_high [expr {[lindex $values end] > $vdd / 2.0}]
+    say stalled_run_high [expr {[lindex $run end] > $vdd / 2.0}]
+    say stalled_shortest_pulse_ns [expr {1e9 * $shortest}]
+    say stalled_pulse_ratio [expr {$shortest / $period}]
+    say period_ns [expr {1e9 * $period}]
+    say run_fall_ns [expr {1e9 * $timeout}]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
         puts stderr "usage: tclsh scripts/figures.tcl BENCH \[FOLDER\]"
         exit 2
     }
     set bench [lindex $argv 0]
-    if {$bench ni {function fullscale gain linearity startup cosim tempco}} {
+    if {$bench ni {function fullscale gain linearity startup cosim tempco enable enable_stalled}} {
         puts stderr "no figures for bench $bench"
         exit 2
     }

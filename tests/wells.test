@@ -23,7 +23,7 @@ proc scratch {} {
 # the converter's top level, cut down to the core
 set top {
 .subckt vfc vdd vss vin en slow fout
-xcore vdd vss vg en slow drain_a drain_b vfc_core
+xcore vdd vss vg run slow drain_a drain_b vfc_core
 .ends
 xdut vdd 0 vin en slow fout vfc
 }
@@ -34,8 +34,8 @@ test rewrite-flat {on the extracted core the loads and the clamp move to the met
     lassign [wells::rewrite [case flat]] text sites
     list [regexp -line {^X0 vdd drain_a drain_a load_well_metered sky130_fd_pr__pfet_01v8 ad=0.33 } $text] \
         [regexp -line {^X1 drain_b drain_b vdd load_well_metered sky130_fd_pr__pfet_01v8 ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15$} $text] \
-        [regexp -line {^X2 drain_b en vdd load_well_metered } $text] \
-        [regexp -line {^X5 sink_a en sink_b vdd } $text] \
+        [regexp -line {^X2 drain_b run vdd load_well_metered } $text] \
+        [regexp -line {^X5 sink_a run sink_b vdd } $text] \
         [regexp -line {^X6 vdd load_well vss } $text] \
         [regexp -line {^C0 drain_a load_well 1.2e-15$} $text] \
         [regexp {\nvwell_meter load_well_metered load_well 0\n\.ends vfc_core} $text] \
@@ -46,10 +46,10 @@ test rewrite-hierarchical {on the schematic only the multivibrator is rewritten}
     lassign [wells::rewrite [case hierarchical]] text sites
     list [regexp -line {^xload_a drain_a drain_a vdd load_well_metered } $text] \
         [regexp -line {^xload_b drain_b drain_b vdd load_well_metered } $text] \
-        [regexp -line {^xclamp drain_b en vdd load_well_metered } $text] \
-        [regexp -line {^xshort sink_a en sink_b vdd } $text] \
+        [regexp -line {^xclamp drain_b run vdd load_well_metered } $text] \
+        [regexp -line {^xshort sink_a run sink_b vdd } $text] \
         [regexp -line {^xtop vdd load_well vss } $text] \
-        [regexp -line {^xmultivibrator vdd vss sink_a sink_b slow en load_well drain_a drain_b vfc_multivibrator$} $text] \
+        [regexp -line {^xmultivibrator vdd vss sink_a sink_b slow run load_well drain_a drain_b vfc_multivibrator$} $text] \
         [regexp -all -line {^vwell_meter } $text] \
         [regexp {xshort[^\n]*\nvwell_meter load_well_metered load_well 0\n\.ends} $text] \
         [dict keys $sites] [dict get $sites vfc_multivibrator nets]
@@ -92,7 +92,7 @@ test probes-not-instantiated {a rewritten subcircuit that nothing instantiates f
 
 test probes-ports {an instance with fewer nodes than its cell's ports fails} -body {
     lassign [wells::rewrite [case flat]] text sites
-    wells::probes "$text\nxcore vdd 0 vg en slow drain_a vfc_core\n" $sites
+    wells::probes "$text\nxcore vdd 0 vg run slow drain_a vfc_core\n" $sites
 } -returnCodes error -result {xcore has 6 nodes, but vfc_core has 7 ports}
 
 # the rewrite in ngspice: stand-in devices whose junctions are 100 kohm resistors from drain
@@ -122,8 +122,8 @@ proc run_stand_in {name} {
     lassign [wells::rewrite [case $name]] text sites
     set circuit "$stand_ins\n$text\n"
     append circuit "vsupply vdd 0 1.8\nvdrain_a drain_a 0 1.0\nvdrain_b drain_b 0 1.2\n"
-    append circuit "vgate vg 0 0.5\nvenable en 0 0\nvslow slow 0 0\n"
-    append circuit "xcore vdd 0 vg en slow drain_a drain_b vfc_core\n"
+    append circuit "vgate vg 0 0.5\nvrun run 0 0\nvslow slow 0 0\n"
+    append circuit "xcore vdd 0 vg run slow drain_a drain_b vfc_core\n"
     set probes [wells::probes $circuit $sites]
     set vectors [concat [dict get $probes meters] {*}[dict get $probes junctions]]
     set folder [scratch]
