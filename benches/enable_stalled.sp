@@ -29,12 +29,12 @@ cload fout 0 100f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(fout) v(xdut.run)
+save v(fout) v(xdut.run) v(xdut.xoutput.expired)
 
 * running at full scale, for the period; en rises after the forced state has cleared
 reset
 tran 20p 300n
-wrdata running.data v(fout) v(xdut.run)
+wrdata running.data v(fout) v(xdut.run) v(xdut.xoutput.expired)
 
 * below the span on the slow range with en low, then mid-scale once the timeout has passed. the
 * core still ramps there at tt, about 0.4 us to its next clock edge.
@@ -44,6 +44,6 @@ alterparam share_after = 0.5
 alterparam enable_at = 1
 reset
 tran 100p 2.5u
-wrdata stalled.data v(fout) v(xdut.run)
+wrdata stalled.data v(fout) v(xdut.run) v(xdut.xoutput.expired)
 .endc
 .end

@@ -8,7 +8,9 @@ Operation
 
 The input is lifted by one nfet threshold and drives a square-law pair whose current is mirrored into the two sinks of a source-coupled multivibrator. The multivibrator's swing grows with that current, and its switching delay takes a share of each period that falls as the current rises. The two curvatures balance, so the frequency is close to linear in the input. A squarer and a divide-by-two give fout at half the core rate.
 
-en high runs the converter. en low holds the multivibrator with its timing capacitor shorted and holds fout low, while the bias stays on, so the first period after en rises starts from a defined state. slow high selects the slow range, which switches 41 capacitor units in parallel with the 4 of the fast range.
+en high runs the converter. vfc_output turns en into run, the core's enable. run rises with en at once, so start-up waits for no clock edge. While run is low the multivibrator is held with its timing capacitor shorted and the divider is reset, with the bias left on, so the first period after en rises starts from a defined state. slow high selects the slow range, which switches 41 capacitor units in parallel with the 4 of the fast range.
+
+en is sampled on the clock edge that would raise fout. Once it has been sampled low, fout ends the high time in progress on its normal edge and stays low, and run falls as soon as the divider holds low on both of its latches. Every pulse on fout is therefore a whole half period, whatever the phase at which en falls. A core that stops with fout high (an input below the span) gives no further clock edge, so a timeout also drops run once en has been low for longer than the slowest half period of fout, and the clamp then ends that high time. The timeout is a MOS capacitor discharged through a res_high_po resistor from the moment en falls and recharged within a few ns when en rises.
 
 The shifter is biased from a poly resistor, so its overdrive, and the pair's with it, rises with temperature and the pair current at the top of the span changes less from -40 to 125 C than the mobility would make it. The same resistor makes the bias follow the supply. At tt the pair overdrive at vin_min moves by about 47 mV from 1.62 to 1.98 V, and the full scale by about 6%, a figure worked out in the design review of that change and not measured by any row.
 
@@ -39,7 +41,7 @@ Ports and pins
    * - en
      - input
      - CMOS
-     - high runs; low clamps the multivibrator and resets the divider, with the bias left running
+     - high runs. Low ends fout after the high time in progress, then clamps the multivibrator and resets the divider with the bias left running. A timeout clamps a stalled core
    * - slow
      - input
      - CMOS
@@ -49,7 +51,7 @@ Ports and pins
      - CMOS
      - pulse output, 50% duty
 
-vin_min is 0.17 V, the parameter ``vin_min`` of ip/vfc.spice. Only vfc_core is drawn. Its pins are labelled on metal in the top cell of build/layout/vfc_core.gds: vg, vss and slow on met2, and vdd, en, drain_a and drain_b on met3.
+vin_min is 0.17 V, the parameter ``vin_min`` of ip/vfc.spice. Only vfc_core is drawn. Its pins are labelled on metal in the top cell of build/layout/vfc_core.gds: vg, vss and slow on met2, and vdd, run, drain_a and drain_b on met3. run is the enable that vfc_output gives the core.
 
 Operating conditions
 --------------------
@@ -264,6 +266,71 @@ Start-up
 .. image:: startup.png
 
 fout after en rises with the input at vin_min on the fast range, one trace for each corner, from the startup bench of the whole run. The first period starts from the clamped state, and the start-up figure is the time from en at half the supply to the first rising edge of fout that starts a period within 10% of the settled one.
+
+Enable and disable
+------------------
+
+The figures below come from the enable and enable_stalled benches (``signoff sim signoff/vfc.toml enable --corner C``, and likewise enable_stalled), run on the extracted vfc_core with vfc_output from its schematic, and not from the whole run above. The enable bench runs the fast range at full scale, drops en at eight evenly spaced phases of one fout period, each from the same running state, and raises it again 100 ns later. Its shortest pulse is the shortest high or low time of fout over the eight runs, from the first rise to the end, leaving out the low time that spans the disable. The stop time is the longest time from en falling through half the supply to the last fall of fout before en rises again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - fout period, running
+     - 6.671
+     - 7.847
+     - 7.342
+     - ns
+   * - shortest pulse
+     - 3.214
+     - 3.408
+     - 3.553
+     - ns
+   * - shortest pulse over the period
+     - 0.482
+     - 0.434
+     - 0.484
+     -
+   * - en falling to fout low for good
+     - 3.213
+     - 4.624
+     - 3.553
+     - ns
+
+At ss_cold the shortest pulse is the first high time after run rises, at the start and at the restart alike (3.41 ns against 3.73 ns running), because the multivibrator's first ramp starts from the shorted capacitor. Pulses cut by the disable itself do not occur at any of the eight phases.
+
+The enable_stalled bench forces the state just after en fell on a core stopped with fout high, on the slow range with the input 0.15 V below vin_min, and moves the input to mid-scale 1.5 us later. At every corner fout ends low, run ends low and no pulse is shorter than 30 running periods. At ss_cold the core makes no clock edge before the timeout, so there the timeout itself ends the high time (753.6 ns). The timeout is the time from en falling to its expiry, and the slowest half period of fout over the span is 259.7 ns, on the slow range at vin_min at ss_hot (function bench at ss_hot, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Unit
+   * - timeout
+     - 667.1
+     - 752.3
+     - 681.8
+     - 625.6
+     - 563.4
+     - ns
+   * - timeout over the slowest half period
+     - 2.57
+     - 2.90
+     - 2.63
+     - 2.41
+     - 2.17
+     -
+
+The timeout depends little on the kit's capacitor corner, since the capacitor is gate oxide, and mostly on the resistor corner and the process. A debug deck of vfc_output alone, with the kit's corner files for every combination of ss, tt and ff devices with low, typical and high resistors at -40, 27 and 125 C and at both ends of the supply, gave 517 ns at the least (ss devices, low resistors, 125 C, 1.62 V), 1.99 times the slowest half period, and 828 ns at the most (ff devices, high resistors, -40 C, 1.98 V). ngspice applies the resistor's temperature coefficient: the resistors bench at tt reads res_high_po_0p35 at 0.972 and 1.061 times its 27 C value at -40 and 125 C.
 
 Noise
 -----

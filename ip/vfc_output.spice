@@ -62,8 +62,8 @@ xpenb enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xcharge timer enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ recharges within a few ns, so a short en pulse restarts the timeout
 xrtimer timer timer_tail vss sky130_fd_pr__res_high_po_0p35 l=600 $ 0.52 to 0.83 us over the corners and passives, twice the slowest half period at the least
 xdischarge timer_tail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on far below the resistor
-xctimer1 vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate oxide, about four times the mim density; in inversion down to the threshold
-xctimer2 vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate oxide, about four times the mim density; in inversion down to the threshold
+xctimer1 vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate oxide at about four times the mim density, in inversion down to the threshold
+xctimer2 vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate oxide at about four times the mim density, in inversion down to the threshold
 xnexp expired timer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ threshold near half the supply
 xpexp expired timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near half the supply
 
@@ -73,7 +73,7 @@ xnkeep2 keep expired vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xpkeep1 pkeep stop vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 xpkeep2 keep expired pkeep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 
-* run latch, runb = !(en | run & keep): en sets it at once, keep low clears it while en is low
+* run latch, runb = !(en | run & keep). en sets it at once, and keep low clears it while en is low
 xnrun1 runb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets run without waiting for a clock
 xnrun2 runb run nrun vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 xnrun3 nrun keep vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum

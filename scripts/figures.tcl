@@ -280,16 +280,22 @@ proc figures::enable_stalled {folder vdd} {
     if {$shortest eq ""} {
         error "fout never falls in the stalled run"
     }
-    set timeout [lindex [measure::crossings $times $run [expr {$vdd / 2.0}] fall] 0]
+    # en is low from the start, so the timeout is the time to its first expiry
+    set timeout [lindex [measure::crossings $times [measure::column $waveform v(xdut.xoutput.expired)] [expr {$vdd / 2.0}] rise] 0]
     if {$timeout eq ""} {
-        set timeout 0.0
+        error "the timeout never expires in the stalled run"
+    }
+    set run_fall [lindex [measure::crossings $times $run [expr {$vdd / 2.0}] fall] 0]
+    if {$run_fall eq ""} {
+        set run_fall [lindex $times end]
     }
     say stalled_fout_high [expr {[lindex $values end] > $vdd / 2.0}]
     say stalled_run_high [expr {[lindex $run end] > $vdd / 2.0}]
     say stalled_shortest_pulse_ns [expr {1e9 * $shortest}]
     say stalled_pulse_ratio [expr {$shortest / $period}]
     say period_ns [expr {1e9 * $period}]
-    say run_fall_ns [expr {1e9 * $timeout}]
+    say timeout_ns [expr {1e9 * $timeout}]
+    say run_fall_ns [expr {1e9 * $run_fall}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
