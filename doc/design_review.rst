@@ -232,6 +232,11 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
      - serious
      - A one-resistor sweep (bench resistors) showed that ngspice applies res_high_po's coefficient (0.972 times at -40 C and 1.061 times at 125 C) and its thermal noise, and not res_xhigh_po's. The shifter is biased through res_high_po_0p35 of 350 um, with no res_xhigh_po left in ip/. The source keeps a Vsd of 227 mV or more, 173 mV over its Vdsat, at every corner (note "Shifter bias resistor"). The finding's 83 and 41 mV were Vsd over Vdsat.
      - bench bias at five corners, bench noise, tempco at tt.
+   * - 19
+     - en falling while fout was high reset the divider at once, leaving pulses of 0.78 to 2.14 ns on fout at ff_hot and ss_cold.
+     - serious
+     - vfc_output makes run, which clamps the core and resets the divider, and finding 25 sets when it falls. en dropped at eight phases of fout's period at full scale leaves no pulse shorter than 0.434 of the running period at ss_cold, 0.482 at tt and 0.484 at ff_hot, and fout is low for good 3.2 to 4.6 ns after en falls. The shortest pulse at ss_cold is the first high time after en rises again, from the first ramp out of the shorted capacitor, not the disable.
+     - enable bench at ss_cold and ff_hot (row enable_pulse of signoff/behaviour.toml).
    * - 20
      - Input above the span at ss_cold, before the load well. The rate fell from 105 MHz at the top of the span to 92.5 MHz 0.15 V over it and stopped from 0.175 V over, and at ff_cold it reached 452 MHz, beyond the 3.0 ns at which the counter was timed.
      - serious
@@ -257,6 +262,11 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
      - serious
      - vfc_wellbias takes a share of a pfet_01v8 diode's vsg at low density, and a mirror of four times the diode's width injects into the well as that vsg falls, so the bias falls steeply with temperature and falls as the supply rises (note "Load well bias"). Its output resistance is 7.7 kohm at ss and -40 C and 2.9 kohm at ss and 125 C (a deck of the bias alone), decoupled to vdd by 0.22 pF. The largest forward bias is 366 mV at ss_cold and 327 mV at ss, 1.98 V, -40 C, and 53, 33 and 28 mV at ss_hot, ff_hot and ff, 1.98 V, 125 C. The well draws under 0.001 uA everywhere, running or with en low. On the swing bench (schematic multivibrator with the well bias, Is of 4 to 25 uA) the drains sit at 1.25 to 1.33 V at ff_cold and 1.15 to 1.27 V at ff_hot, up to 0.08 V over the squarer's 1.25 V budget, and function_corners and duty_cycle still hold at both corners.
      - the wells bench in signoff/behaviour.toml (well_current, forward_bias_cold and forward_bias_hot rows, with en low too); function_corners and duty_cycle at ff_cold and ff_hot; the swing bench's drain level at ff_cold and ff_hot.
+   * - 25
+     - run falling once en and fout were both low, decided combinationally, cut a rising pulse in a window of 0.25 to 0.5 ns, and a core stalled with fout high never dropped run.
+     - serious
+     - en is copied into a latch while clk is low, beside the divider's master, and the divider's next state and the decision to stop both read that one node, so they cannot disagree. A timeout of 0.56 to 0.75 us at the five corners (517 ns at the worst resistor corner in a deck of the output stage alone), 2 to 2.9 times the slowest half period of the span (259.7 ns, slow range at vin_min at ss_hot), drops run for a stalled core. With en low, fout high and the input below the span, moving the input to mid-scale ends with fout and run low and no pulse shorter than 31.7 periods of the running output, at all five corners. The startup bench fails unless run is low before en rises.
+     - enable_stalled bench at ss_cold and ff_hot (rows enable_stalled_pulse, enable_stalled_fout and enable_stalled_run of signoff/behaviour.toml); startup at every corner.
    * - 26
      - res_high_po for the shifter's bias spreads (vdd - Vsg) / R about 2.9:1 over the corners, and its high corner and coefficient lower the ss_hot full scale.
      - serious
