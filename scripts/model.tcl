@@ -10,9 +10,9 @@ namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # the five inputs of the comparison, as shares of the span above vin_min
     variable shares {0 0.25 0.5 0.75 1}
-    # the table points of the multivibrator, as shares of the span; they straddle the
-    # comparison's inputs, so that every input is interpolated, and reach past both ends
-    variable table_shares {-0.04 0.18 0.4 0.62 0.84 1.06}
+    # the vg grid of the core runs, as shares of the span: ten points from a little under
+    # the bottom to a little over the top, none of them at an input of the comparison
+    variable grid_shares {-0.04 0.0822 0.2044 0.3267 0.4489 0.5711 0.6933 0.8156 0.9378 1.06}
     variable span 0.5
     # tran step and length of the runs: core alone and whole converter, on each range
     variable core_tran {fast {20p 300n} slow {200p 3u}}
@@ -267,12 +267,85 @@ proc model::core_point {waveform {count 4}} {
     return [dict create period $period is $is pair $pair swing $swing capacitance $capacitance]
 }
 
-# Switching delay of a half period: the half period less the ramp c * swing / is.
+# Switching delay of a half period: the half period less the ramp c * swing / is, at the
+# sink current that the run measured.
 proc model::delay {period capacitance swing is} {
     if {$is <= 0 || $period <= 0} {
         error "period and sink current must be positive"
     }
     return [expr {$period / 2.0 - $capacitance * $swing / $is}]
+}
+
+# Delay t = a + b / sqrt(is), weighted least squares over the samples; returns a and b.
+proc model::fit_delay {currents delays {weights {}}} {
+    set count [llength $currents]
+    if {$weights eq ""} {
+        set weights [lrepeat $count 1.0]
+    }
+    if {[llength $delays] != $count || [llength $weights] != $count} {
+        error "$count currents against [llength $delays] delays and [llength $weights] weights"
+    }
+    if {$count < 2} {
+        error "a delay fit needs two points, not $count"
+    }
+    set sw 0.0
+    set sx 0.0
+    set sy 0.0
+    foreach current $currents delay $delays weight $weights {
+        if {$current <= 0} {
+            error "the sink current $current is not positive"
+        }
+        if {$weight < 0} {
+            error "the weight $weight is negative"
+        }
+        set x [expr {1.0 / sqrt($current)}]
+        set sw [expr {$sw + $weight}]
+        set sx [expr {$sx + $weight * $x}]
+        set sy [expr {$sy + $weight * $delay}]
+    }
+    if {$sw == 0.0} {
+        error "every weight is zero"
+    }
+    set mean_x [expr {$sx / $sw}]
+    set mean_y [expr {$sy / $sw}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach current $currents delay $delays weight $weights {
+        set x [expr {1.0 / sqrt($current)}]
+        set sxx [expr {$sxx + $weight * ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + $weight * ($x - $mean_x) * ($delay - $mean_y)}]
+    }
+    if {$sxx <= 1e-12 * $sw * $mean_x ** 2} {
+        error "the delay fit needs two different currents"
+    }
+    set b [expr {$sxy / $sxx}]
+    return [list [expr {$mean_y - $b * $mean_x}] $b]
+}
+
+# What the delay fit leaves: the rms and the largest residual in seconds, the largest in
+# percent of its point's half period, and that point's index.
+proc model::delay_residuals {currents delays halves a b} {
+    set count [llength $currents]
+    if {$count == 0 || [llength $delays] != $count || [llength $halves] != $count} {
+        error "$count currents against [llength $delays] delays and [llength $halves] half periods"
+    }
+    set squares 0.0
+    set worst 0.0
+    set worst_pct 0.0
+    set worst_index 0
+    set index 0
+    foreach current $currents delay $delays half $halves {
+        set residual [expr {abs($delay - $a - $b / sqrt($current))}]
+        set squares [expr {$squares + $residual ** 2}]
+        set pct [expr {100.0 * $residual / $half}]
+        if {$pct > $worst_pct} {
+            set worst_pct $pct
+            set worst_index $index
+        }
+        set worst [expr {max($worst, $residual)}]
+        incr index
+    }
+    return [list [expr {sqrt($squares / $count)}] $worst $worst_pct $worst_index]
 }
 
 # comparison
@@ -301,7 +374,8 @@ proc model::error_pct {model transistors} {
 
 proc model::write_parameters {path scalars table} {
     set channel [open $path w]
-    foreach name {shift_gain shift_offset pair_beta pair_vth mirror_ratio c_fast c_slow} {
+    foreach name {shift_gain shift_offset pair_beta pair_vth mirror_ratio c_fast c_slow
+            delay_a_fast delay_b_fast delay_a_slow delay_b_slow} {
         if {![dict exists $scalars $name]} {
             close $channel
             error "no value for $name"
@@ -309,9 +383,9 @@ proc model::write_parameters {path scalars table} {
         puts $channel [format "%s %.9g" $name [dict get $scalars $name]]
     }
     foreach row $table {
-        if {[llength $row] != 5} {
+        if {[llength $row] != 3} {
             close $channel
-            error "a table point needs 5 values, not [llength $row]"
+            error "a table point needs 3 values, not [llength $row]"
         }
         puts $channel "point [join [lmap value $row {format %.9g $value}] " "]"
     }
@@ -505,7 +579,7 @@ proc model::main {} {
 
 proc model::fit_and_compare {folder vdd vin_min netlist converters} {
     variable shares
-    variable table_shares
+    variable grid_shares
     variable span
     variable core_periods
 
@@ -517,8 +591,8 @@ proc model::fit_and_compare {folder vdd vin_min netlist converters} {
     say shift_gain $gain
     say shift_offset_mv [expr {1e3 * $offset}]
 
-    # pair, mirrors and multivibrator at the table's inputs
-    set vgs [lmap share $table_shares {expr {$gain * ($vin_min + $span * $share) + $offset}}]
+    # pair, mirrors and multivibrator over the grid
+    set vgs [lmap share $grid_shares {expr {$gain * ($vin_min + $span * $share) + $offset}}]
     write [file join $folder core_probe.spice] [probe_core $netlist]
     set cores {}
     foreach range {fast slow} {
@@ -554,28 +628,54 @@ proc model::fit_and_compare {folder vdd vin_min netlist converters} {
     say pair_fit_error_pct [fit_error_pct $vgs $pair_currents $beta $vth]
     say mirror_ratio $ratio
 
-    # the multivibrator's tables, with one capacitance on each range, the median of the
-    # ramps' capacitances. The tables are over the sink current that the mirrors set, the
-    # ratio times the pair current that each run measured, so that the mirrors' own bends
-    # and the sinks' triode fall into the tables, and a pair that leaves its square law
-    # shows: the model's current is the ratio times the fitted square law.
+    # One capacitance on each range, the median of the ramps' capacitances. The model's
+    # current at a grid point is the ratio times the pair current that the run measured, so
+    # a pair that leaves its square law shows against the fitted law. The sinks carry up to a
+    # fifth more than that at the bottom of the span and less where they end a ramp in triode,
+    # so each swing is scaled by the model's current over the sinks' own: the ramp c * swing / is
+    # then keeps the sinks' ramp time, and the delay samples are taken at the sinks' current.
     foreach range {fast slow} {
         set c($range) [median [lmap point $points($range) {dict get $point capacitance}]]
         say c_${range}_ff [expr {1e15 * $c($range)}]
     }
-    set table {}
-    foreach fast $points(fast) slow $points(slow) {
-        set is [expr {$ratio * [dict get $fast pair]}]
-        set row [list $is]
-        foreach range {fast slow} point [list $fast $slow] {
+    set currents [lmap point $points(fast) {expr {$ratio * [dict get $point pair]}}]
+    set table [lmap is $currents {list $is}]
+    set report [open [file join $folder core_points.txt] w]
+    puts $report "range vg_v period_s pair_a sink_a model_a swing_v delay_s"
+    foreach range {fast slow} {
+        set samples {}
+        set halves {}
+        set weights {}
+        set row 0
+        foreach point $points($range) vg $vgs is $currents {
+            set sink [dict get $point is]
             set swing [dict get $point swing]
-            lappend row $swing [delay [dict get $point period] $c($range) $swing $is]
+            set half [expr {[dict get $point period] / 2.0}]
+            lappend samples [delay [dict get $point period] $c($range) $swing $sink]
+            lappend halves $half
+            lappend weights [expr {1.0 / $half ** 4}]
+            lset table $row end+1 [expr {$swing * $is / $sink}]
+            puts $report [format "%s %.6f %.6e %.6e %.6e %.6e %.6f %.6e" $range $vg \
+                [dict get $point period] [dict get $point pair] $sink $is $swing [lindex $samples end]]
+            incr row
         }
-        lappend table $row
+
+        # the delay fit, weighted by the inverse fourth power of the half period, so that
+        # each sample counts by the frequency error it makes in a share of full scale
+        lassign [fit_delay $currents $samples $weights] a($range) b($range)
+        lassign [delay_residuals $currents $samples $halves $a($range) $b($range)] rms worst worst_pct worst_index
+        say ${range}_delay_a_ps [expr {1e12 * $a($range)}]
+        say ${range}_delay_b_ps_sqrt_ua [expr {1e12 * $b($range) / 1e-3}]
+        say ${range}_delay_rms_ps [expr {1e12 * $rms}]
+        say ${range}_delay_residual_ps [expr {1e12 * $worst}]
+        say ${range}_delay_residual_pct $worst_pct
+        say ${range}_delay_residual_ua [expr {1e6 * [lindex $currents $worst_index]}]
     }
+    close $report
     set parameters [file join $folder model_parameters.txt]
     write_parameters $parameters [dict create shift_gain $gain shift_offset $offset pair_beta $beta \
-        pair_vth $vth mirror_ratio $ratio c_fast $c(fast) c_slow $c(slow)] $table
+        pair_vth $vth mirror_ratio $ratio c_fast $c(fast) c_slow $c(slow) \
+        delay_a_fast $a(fast) delay_b_fast $b(fast) delay_a_slow $a(slow) delay_b_slow $b(slow)] $table
 
     # the model and the transistors at the five inputs
     set model [run_model $folder $parameters $vin_min]

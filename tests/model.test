@@ -202,6 +202,49 @@ test delay-zero-current {a zero sink current fails} -body {
     model::delay 10e-9 300e-15 0.2 0.0
 } -returnCodes error -match glob -result {*must be positive}
 
+# samples of 100 ps + 3 ps * sqrt(1 A) / sqrt(is), as 0.1 + 3 / sqrt(is / 1 uA) ns
+set delay_currents {4e-6 9e-6 16e-6 25e-6 64e-6}
+set delay_samples [lmap is $delay_currents {expr {100e-12 + 3e-15 / sqrt($is)}}]
+
+test delay-fit-known {a known fixed part and regeneration time are read back} -body {
+    lassign [model::fit_delay $delay_currents $delay_samples] a b
+    format "%.3f %.4f" [expr {1e12 * $a}] [expr {1e15 * $b}]
+} -result {100.000 3.0000}
+
+test delay-fit-weighted {weights do not move a fit that is exact} -body {
+    lassign [model::fit_delay $delay_currents $delay_samples {1 0.5 4 0 2}] a b
+    format "%.3f %.4f" [expr {1e12 * $a}] [expr {1e15 * $b}]
+} -result {100.000 3.0000}
+
+test delay-fit-weight-picks {a zero weight leaves its sample out of the fit} -body {
+    set samples [lreplace $delay_samples 0 0 5e-9]
+    lassign [model::fit_delay $delay_currents $samples {0 1 1 1 1}] a b
+    format "%.3f %.4f" [expr {1e12 * $a}] [expr {1e15 * $b}]
+} -result {100.000 3.0000}
+
+test delay-fit-one {one sample is too few for a delay fit} -body {
+    model::fit_delay {4e-6} {1e-9}
+} -returnCodes error -result {a delay fit needs two points, not 1}
+
+test delay-fit-same {two samples at one current fail} -body {
+    model::fit_delay {4e-6 4e-6} {1e-9 2e-9}
+} -returnCodes error -result {the delay fit needs two different currents}
+
+test delay-fit-zero-current {a sample at zero current fails} -body {
+    model::fit_delay {0.0 4e-6} {1e-9 2e-9}
+} -returnCodes error -match glob -result {*is not positive}
+
+test delay-fit-lengths {unequal lists fail} -body {
+    model::fit_delay {4e-6 9e-6} {1e-9}
+} -returnCodes error -match glob -result {2 currents against 1 delays*}
+
+test delay-residuals-known {rms and largest residual, and the largest share of a half period and where it is} -body {
+    # +20 ps on a 1 ns half period and -10 ps on a 0.25 ns one, the rest on the law
+    set samples [lmap value $delay_samples offset {0 20e-12 -10e-12 0 0} {expr {$value + $offset}}]
+    lassign [model::delay_residuals $delay_currents $samples {1e-9 1e-9 0.25e-9 1e-9 1e-9} 100e-12 3e-15] rms worst pct index
+    format "%.3f %.3f %.3f %d" [expr {1e12 * $rms}] [expr {1e12 * $worst}] $pct $index
+} -result {10.000 20.000 4.000 2}
+
 # comparison
 
 test error-known {the worst of three points in percent of the transistors' last point} -body {
@@ -296,30 +339,28 @@ test finish-clean {a clean run passes} -body {
 
 # parameter file and the model itself
 
-test parameters-missing {a parameter file without c_slow is not written} -body {
-    model::write_parameters [file join [tcltest::temporaryDirectory] p.txt] \
-        [dict create shift_gain 1 shift_offset 0.5 pair_beta 1e-4 pair_vth 0.45 mirror_ratio 1 c_fast 2e-13] \
-        {{4e-6 0.2 1e-9 0.2 1e-9} {40e-6 0.2 1e-9 0.2 1e-9}}
-} -returnCodes error -result {no value for c_slow}
+set scalars [dict create shift_gain 1 shift_offset 0.5 pair_beta 1e-4 pair_vth 0.45 mirror_ratio 2 \
+    c_fast 2e-13 c_slow 2e-12 delay_a_fast 1e-10 delay_b_fast 1.1313708e-12 delay_a_slow 3e-10 delay_b_slow 5.656854e-13]
 
-test parameters-row {a table point with four values is not written} -body {
+test parameters-missing {a parameter file without delay_b_slow is not written} -body {
     model::write_parameters [file join [tcltest::temporaryDirectory] p.txt] \
-        [dict create shift_gain 1 shift_offset 0.5 pair_beta 1e-4 pair_vth 0.45 mirror_ratio 1 c_fast 2e-13 c_slow 2e-12] \
-        {{4e-6 0.2 1e-9 0.2}}
-} -returnCodes error -match glob -result {a table point needs 5 values*}
+        [dict remove $scalars delay_b_slow] {{4e-6 0.2 0.2} {40e-6 0.2 0.2}}
+} -returnCodes error -result {no value for delay_b_slow}
+
+test parameters-row {a table point with two values is not written} -body {
+    model::write_parameters [file join [tcltest::temporaryDirectory] p.txt] $scalars {{4e-6 0.2}}
+} -returnCodes error -match glob -result {a table point needs 3 values*}
 
 tcltest::testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
 
-# vg = vin + 0.5, 100 uA/V2 above 0.45 V, ratio 2, 200 fF and 2 pF, swing 0.2 V, and a delay
-# of 4 fC over is: at vin = 0.15 V is = 8 uA, so the half period is 5 + 0.5 ns fast and
-# 50 + 0.5 ns slow, and fout is a quarter of its inverse
+# vg = vin + 0.5, 100 uA/V2 above 0.45 V, ratio 2, 200 fF and 2 pF and a swing of 0.2 V: at
+# vin = 0.15 V is = 8 uA, so the ramps are 5 and 50 ns. The delays are 0.1 + 0.4 ns fast and
+# 0.3 + 0.2 ns slow, so the half periods are 5.5 and 50.5 ns and fout is a quarter of their inverse.
 test model-known {the model's fout at the bottom of both ranges follows its equations} -constraints icarus -body {
     set folder [file join [tcltest::temporaryDirectory] model_known]
     file mkdir $folder
     set parameters [file join $folder p.txt]
-    model::write_parameters $parameters \
-        [dict create shift_gain 1 shift_offset 0.5 pair_beta 1e-4 pair_vth 0.45 mirror_ratio 2 c_fast 2e-13 c_slow 2e-12] \
-        {{4e-6 0.2 1e-9 0.2 1e-9} {40e-6 0.2 1e-10 0.2 1e-10}}
+    model::write_parameters $parameters $scalars {{4e-6 0.2 0.2} {40e-6 0.2 0.2}}
     set result [model::run_model $folder $parameters 0.15]
     format "%.4f %.5f" [expr {[lindex [dict get $result fast] 0] / 1e6}] [expr {[lindex [dict get $result slow] 0] / 1e6}]
 } -result {45.4545 4.95050}
@@ -336,6 +377,20 @@ test model-rises {the model's fout rises over the span on both ranges} -constrai
     }
     set rising
 } -result 1
+
+test model-enable {fout ends its high time after en falls, stays low, and starts low after the clamp} -constraints icarus -body {
+    set folder [file join [tcltest::temporaryDirectory] model_known]
+    set vvp [file join $folder enable.vvp]
+    exec iverilog -g2012 -o $vvp [file join $root rtl vfc_model.sv] [file join $root tests cases model enable_tb.sv] 2>@1
+    set output [exec vvp -n $vvp +vfc_model_params=[file join $folder p.txt] 2>@1]
+    if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
+        error "no failure count: $output"
+    }
+    if {$failures} {
+        error $output
+    }
+    set failures
+} -result 0
 
 test model-garbled {a garbled parameter file stops the model} -constraints icarus -body {
     set folder [file join [tcltest::temporaryDirectory] model_known]
