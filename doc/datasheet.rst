@@ -379,7 +379,129 @@ fin is constrained at 3.0 ns, the period of 1.1 times the highest full scale of 
 Model
 -----
 
-vfc_model (rtl/vfc_model.sv) is a timed real-number model of the converter for logic simulation in Icarus. It follows the converter's equations: the shifter's gain and offset, the pair's square law, the mirror ratio, and a half period of C times the swing over Is plus the switching delay, with the swing and the delay as tables over Is for each range. en low clamps it and holds fout low, and fout is the core divided by two. Instantiated with no parameter file it gives the typical corner. The model bench (``signoff sim signoff/vfc.toml model``) fits every parameter at the corner it is given from runs of the shifter and of the extracted vfc_core driven at vg, runs the model at five inputs on each range, runs the whole converter on transistors at the same inputs, and prints the largest difference in percent of each range's full scale. Its figures are the model error rows of the table above.
+vfc_model (rtl/vfc_model.sv) is a timed real-number model of the converter for logic simulation in Icarus. Each half period of its core follows the converter's equations, with C, the swing and the delay terms of the range that slow selects:
+
+.. code-block:: text
+
+   overdrive = shift_gain * vin + shift_offset - pair_vth
+   Is        = mirror_ratio * pair_beta * overdrive^2
+   half      = C * swing(Is) / Is + a + b / sqrt(Is)
+
+The swing is a table over Is for each range, and a + b / sqrt(Is) is the switching delay, a fixed part and a regeneration time that falls as the drivers' gm grows. fout is the core divided by two, so its period is four half periods. vin and slow are sampled at the start of each half period, and below the pair's threshold the core stops with fout where it was. en is sampled on the core edge that would raise fout. Once en is low, fout completes its high time and stays low, and the core is clamped. When en rises after the clamp, the first half period starts at once with fout low. A core stopped below the threshold is clamped as soon as en is low. Instantiated with no parameter file the model gives the typical corner, and the plusarg +vfc_model_params=FILE loads another corner's fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Fitted from
+   * - shift_gain, shift_offset
+     - a straight line through a dc sweep of vg against vin of the shifter
+   * - pair_beta, pair_vth
+     - a square law through the pair current of the core runs
+   * - mirror_ratio
+     - a line through zero from the pair current to the sink current of the slow-range core runs
+   * - c_fast, c_slow
+     - the median over the core runs of the capacitance that the middle half of a ramp gives at the sink current
+   * - swing table
+     - the capacitor's peak-to-peak swing in each core run, scaled by the model's current over the sinks' current
+   * - delay_a_fast, delay_b_fast, delay_a_slow, delay_b_slow
+     - least squares over the delay samples of the core runs on each range
+
+The model bench (``signoff sim signoff/vfc.toml model --corner C``) fits every parameter at the corner from runs of the shifter and of the extracted vfc_core, driven at vg with the output stage as its load, at ten vg values on each range. They span from 4% of the input span below vin_min to 6% above its top, and none of them is one of the five inputs of the comparison. The model's current at a grid point is the mirror ratio times the pair current that the run measured, so a pair that leaves its square law shows against the fitted law. The sinks carry up to 15% more than that at the bottom of the span and up to 8% less where they end a ramp in triode (ss_cold, top of the fast range), so the swing is scaled by the model's current over the sinks' own, and C times the swing over Is keeps the sinks' ramp time. A delay sample is the half period less that ramp at the sinks' current, and the samples feed only the fit of a and b, weighted by the inverse fourth power of the half period, so that each counts by the frequency error it makes in a share of full scale. The bench then runs the model at five inputs on each range and the whole converter on transistors at the same inputs, and prints the largest difference in percent of each range's full scale as the model error rows.
+
+The extracted core's switching delay falls almost as 1/Is over the span, faster than the form's 1/sqrt(Is), so a comes out negative on both ranges and is the fit's intercept rather than a physical fixed delay. On the slow range the form leaves at most 0.65% of a half period. On the fast range it leaves up to 6.5%, largest at the bottom grid point, 4% of the span below vin_min, where a half period counts least in full-scale terms. The largest residual is 663 ps, 6.5% of the half period, at ss_cold on the fast range at 7.0 uA. There the model error is also largest, 2.12% of full scale at vin_min on the fast range. The table gives the fit and the model error at each corner, from one run of the model bench at that corner (extracted vfc_core, schematic vfc_shifter and vfc_output).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - a (ps)
+     - b (ps at 1 uA)
+     - rms residual (ps)
+     - largest residual (% of half period)
+     - at Is (uA)
+     - model error (% of full scale)
+   * - tt
+     - fast
+     - -660
+     - 7611
+     - 90.9
+     - 3.33
+     - 9.5
+     - 1.37
+   * - tt
+     - slow
+     - -452
+     - 3613
+     - 5.1
+     - 0.03
+     - 51.6
+     - 0.54
+   * - ss_cold
+     - fast
+     - -189
+     - 4968
+     - 238.6
+     - 6.50
+     - 7.0
+     - 2.12
+   * - ss_cold
+     - slow
+     - -48
+     - 1391
+     - 44.0
+     - 0.08
+     - 10.4
+     - 0.61
+   * - ss_hot
+     - fast
+     - -1221
+     - 11991
+     - 59.8
+     - 1.09
+     - 7.5
+     - 1.33
+   * - ss_hot
+     - slow
+     - -683
+     - 2029
+     - 7.1
+     - 0.01
+     - 7.5
+     - 1.01
+   * - ff_cold
+     - fast
+     - -391
+     - 5273
+     - 70.6
+     - 5.10
+     - 12.8
+     - 1.74
+   * - ff_cold
+     - slow
+     - -226
+     - 2305
+     - 23.3
+     - 0.16
+     - 75.9
+     - 0.47
+   * - ff_hot
+     - fast
+     - -2106
+     - 15282
+     - 121.9
+     - 5.25
+     - 9.2
+     - 1.49
+   * - ff_hot
+     - slow
+     - -1406
+     - 14035
+     - 152.4
+     - 0.65
+     - 9.2
+     - 1.18
 
 Layout
 ------

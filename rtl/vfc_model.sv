@@ -11,7 +11,7 @@
 // capacitor's swing over one half period, a table over is for each range, interpolated linearly
 // in is and held at its end values past either end. Each table value is the measured swing
 // scaled by is over the current that the sinks carried in that run, because the sinks leave
-// the mirror ratio by up to a fifth, so c * swing / is is the sinks' own ramp time. The
+// the mirror ratio by up to 15%, so c * swing / is is the sinks' own ramp time. The
 // switching delay is a fixed part and a regeneration time that falls as the drivers' gm grows.
 //
 // en is sampled on the core edge that would raise fout. Once en is low, fout finishes its high

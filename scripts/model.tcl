@@ -630,10 +630,11 @@ proc model::fit_and_compare {folder vdd vin_min netlist converters} {
 
     # One capacitance on each range, the median of the ramps' capacitances. The model's
     # current at a grid point is the ratio times the pair current that the run measured, so
-    # a pair that leaves its square law shows against the fitted law. The sinks carry up to a
-    # fifth more than that at the bottom of the span and less where they end a ramp in triode,
-    # so each swing is scaled by the model's current over the sinks' own: the ramp c * swing / is
-    # then keeps the sinks' ramp time, and the delay samples are taken at the sinks' current.
+    # a pair that leaves its square law shows against the fitted law. The sinks carry up to
+    # 15% more than that at the bottom of the span and up to 8% less where they end a ramp in
+    # triode, so each swing is scaled by the model's current over the sinks' own. The ramp
+    # c * swing / is then keeps the sinks' ramp time, and the delay samples are taken at the
+    # sinks' current.
     foreach range {fast slow} {
         set c($range) [median [lmap point $points($range) {dict get $point capacitance}]]
         say c_${range}_ff [expr {1e15 * $c($range)}]
