@@ -397,7 +397,7 @@ The swing is a table over Is for each range, and a + b / sqrt(Is) is the switchi
    * - shift_gain, shift_offset
      - a straight line through a dc sweep of vg against vin of the shifter
    * - pair_beta, pair_vth
-     - a square law through the pair current of the core runs
+     - a square law through the pair current of the core runs from vin_min to 70% of the span
    * - mirror_ratio
      - a line through zero from the pair current to the sink current of the slow-range core runs
    * - c_fast, c_slow
@@ -407,7 +407,7 @@ The swing is a table over Is for each range, and a + b / sqrt(Is) is the switchi
    * - delay_a_fast, delay_b_fast, delay_a_slow, delay_b_slow
      - least squares over the delay samples of the core runs on each range
 
-The model bench (``signoff sim signoff/vfc.toml model --corner C``) fits every parameter at the corner from runs of the shifter and of the extracted vfc_core, driven at vg with the output stage as its load, at ten vg values on each range. They span from 4% of the input span below vin_min to 6% above its top, and none of them is one of the five inputs of the comparison. The model's current at a grid point is the mirror ratio times the pair current that the run measured, so a pair that leaves its square law shows against the fitted law. The sinks carry up to 15% more than that at the bottom of the span and up to 8% less where they end a ramp in triode (ss_cold, top of the fast range), so the swing is scaled by the model's current over the sinks' own, and C times the swing over Is keeps the sinks' ramp time. A delay sample is the half period less that ramp at the sinks' current, and the samples feed only the fit of a and b, weighted by the inverse fourth power of the half period, so that each counts by the frequency error it makes in a share of full scale. The bench then runs the model at five inputs on each range and the whole converter on transistors at the same inputs, and prints the largest difference in percent of each range's full scale as the model error rows.
+The model bench (``signoff sim signoff/vfc.toml model --corner C``) fits every parameter at the corner from runs of the shifter and of the extracted vfc_core, driven at vg with the output stage as its load, at ten vg values on each range. They span from 4% of the input span below vin_min to 6% above its top, and none of them is one of the five inputs of the comparison. The model's current at a grid point is the mirror ratio times the pair current that the run measured, so a pair that leaves its square law shows against the fitted law. The law is fitted below the top 30% of the span, where a pair short of drain headroom would leave it, so that such a pair cannot bend the fit onto itself. The sinks carry up to 15% more than that at the bottom of the span and up to 8% less where they end a ramp in triode (ss_cold, top of the fast range), so the swing is scaled by the model's current over the sinks' own, and C times the swing over Is keeps the sinks' ramp time. A delay sample is the half period less that ramp at the sinks' current, and the samples feed only the fit of a and b, weighted by the inverse fourth power of the half period, so that each counts by the frequency error it makes in a share of full scale. The bench then runs the model at five inputs on each range and the whole converter on transistors at the same inputs, and prints the largest difference in percent of each range's full scale as the model error rows.
 
 The extracted core's switching delay falls almost as 1/Is over the span, faster than the form's 1/sqrt(Is), so a comes out negative on both ranges and is the fit's intercept rather than a physical fixed delay. On the slow range the form leaves at most 0.65% of a half period. On the fast range it leaves up to 6.5%, largest at the bottom grid point, 4% of the span below vin_min, where a half period counts least in full-scale terms. The largest residual is 663 ps, 6.5% of the half period, at ss_cold on the fast range at 7.0 uA. There the model error is also largest, 2.12% of full scale at vin_min on the fast range. The table gives the fit and the model error at each corner, from one run of the model bench at that corner (extracted vfc_core, schematic vfc_shifter and vfc_output).
 

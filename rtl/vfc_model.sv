@@ -52,8 +52,8 @@ module vfc_model (input real vin, input logic en, input logic slow, output logic
     task automatic typical;
         shift_gain = 0.998849643;
         shift_offset = 0.729599724;
-        pair_beta = 6.25483498e-05;
-        pair_vth = 0.500703964;
+        pair_beta = 6.44264326e-05;
+        pair_vth = 0.508778501;
         mirror_ratio = 1.09738985;
         c_fast = 3.02637782e-13;
         c_slow = 2.86347312e-12;

@@ -13,6 +13,8 @@ namespace eval model {
     # the vg grid of the core runs, as shares of the span: ten points from a little under
     # the bottom to a little over the top, none of them at an input of the comparison
     variable grid_shares {-0.04 0.0822 0.2044 0.3267 0.4489 0.5711 0.6933 0.8156 0.9378 1.06}
+    # the grid points that the pair's square law is fitted on, from vin_min to 70% of the span
+    variable law_shares {0 0.7}
     variable span 0.5
     # tran step and length of the runs: core alone and whole converter, on each range
     variable core_tran {fast {20p 300n} slow {200p 3u}}
@@ -580,6 +582,7 @@ proc model::main {} {
 proc model::fit_and_compare {folder vdd vin_min netlist converters} {
     variable shares
     variable grid_shares
+    variable law_shares
     variable span
     variable core_periods
 
@@ -617,11 +620,23 @@ proc model::fit_and_compare {folder vdd vin_min netlist converters} {
         }
     }
 
-    # the pair's square law, least squares on the pair current that each run measured, and the
+    # The pair's square law, least squares on the pair current that each run measured, and the
     # mirror ratio, least squares on the slow range's runs, whose sinks stay in saturation (at
-    # the ss_cold top the fast range's sinks end each ramp in triode and carry less)
+    # the ss_cold top the fast range's sinks end each ramp in triode and carry less). The law is
+    # fitted below the top third of the span and holds over the rest, because a pair short of
+    # drain headroom leaves it at the top, and a fit through those points would follow it there
+    # and hide it from the model error.
     set pair_currents [lmap point $points(fast) {dict get $point pair}]
-    lassign [fit_square_law $vgs $pair_currents] beta vth
+    lassign $law_shares law_low law_high
+    set law_vgs {}
+    set law_currents {}
+    foreach share $grid_shares vg $vgs current $pair_currents {
+        if {$share >= $law_low && $share <= $law_high} {
+            lappend law_vgs $vg
+            lappend law_currents $current
+        }
+    }
+    lassign [fit_square_law $law_vgs $law_currents] beta vth
     set ratio [fit_ratio $pair_currents [lmap point $points(slow) {dict get $point is}]]
     say pair_beta_ua_per_v2 [expr {1e6 * $beta}]
     say pair_vth_mv [expr {1e3 * $vth}]
