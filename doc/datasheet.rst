@@ -407,9 +407,9 @@ The swing is a table over Is for each range, and a + b / sqrt(Is) is the switchi
    * - delay_a_fast, delay_b_fast, delay_a_slow, delay_b_slow
      - least squares over the delay samples of the core runs on each range
 
-The model bench (``signoff sim signoff/vfc.toml model --corner C``) fits every parameter at the corner from runs of the shifter and of the extracted vfc_core, driven at vg with the output stage as its load, at ten vg values on each range. They span from 4% of the input span below vin_min to 6% above its top, and none of them is one of the five inputs of the comparison. The model's current at a grid point is the mirror ratio times the pair current that the run measured, so a pair that leaves its square law shows against the fitted law. The law is fitted below the top 30% of the span, where a pair short of drain headroom would leave it, so that such a pair cannot bend the fit onto itself. The sinks carry up to 15% more than that at the bottom of the span and up to 8% less where they end a ramp in triode (ss_cold, top of the fast range), so the swing is scaled by the model's current over the sinks' own, and C times the swing over Is keeps the sinks' ramp time. A delay sample is the half period less that ramp at the sinks' current, and the samples feed only the fit of a and b, weighted by the inverse fourth power of the half period, so that each counts by the frequency error it makes in a share of full scale. The bench then runs the model at five inputs on each range and the whole converter on transistors at the same inputs, and prints the largest difference in percent of each range's full scale as the model error rows.
+The model bench (``signoff sim signoff/vfc.toml model --corner C``) fits every parameter at the corner from runs of the shifter and of the extracted vfc_core, driven at vg with the output stage as its load, at ten vg values on each range. They span from 4% of the input span below vin_min to 6% above its top, and none of them is one of the five inputs of the comparison. The model's current is the mirror ratio times the fitted square law, and the law is fitted below the top 30% of the span, where a pair short of drain headroom would leave it, so that such a pair shows in the model error rather than bending the fit onto itself. The tables are over the mirror ratio times the pair current that each run measured. The sinks carry up to 15% more than that at the bottom of the span and up to 8% less where they end a ramp in triode (ss_cold, top of the fast range), so the swing is scaled by the model's current over the sinks' own, and C times the swing over Is keeps the sinks' ramp time. A delay sample is the half period less that ramp at the sinks' current, and the samples feed only the fit of a and b, weighted by the inverse fourth power of the half period, so that each counts by the frequency error it makes in a share of full scale. The bench then runs the model at five inputs on each range and the whole converter on transistors at the same inputs, and prints the largest difference in percent of each range's full scale as the model error rows.
 
-The extracted core's switching delay falls almost as 1/Is over the span, faster than the form's 1/sqrt(Is), so a comes out negative on both ranges and is the fit's intercept rather than a physical fixed delay. On the slow range the form leaves at most 0.65% of a half period. On the fast range it leaves up to 6.5%, largest at the bottom grid point, 4% of the span below vin_min, where a half period counts least in full-scale terms. The largest residual is 663 ps, 6.5% of the half period, at ss_cold on the fast range at 7.0 uA. There the model error is also largest, 2.12% of full scale at vin_min on the fast range. The table gives the fit and the model error at each corner, from one run of the model bench at that corner (extracted vfc_core, schematic vfc_shifter and vfc_output).
+The extracted core's switching delay falls faster with Is than the form's 1/sqrt(Is) at every corner, close to 1/Is on the fast range at tt, ss_hot and ff_cold, so a comes out negative on both ranges and is the fit's intercept rather than a physical fixed delay. On the slow range the form leaves at most 0.65% of a half period. On the fast range it leaves up to 6.5%, largest at the bottom grid point, 4% of the span below vin_min, where a half period counts least in full-scale terms. The largest residual is 663 ps, 6.5% of the half period, at ss_cold on the fast range at 7.0 uA. The largest model error is 2.13% of full scale, at ff_hot at the top of the fast range, where the pair current departs from the fitted law by up to 2.6% of its top current. The table gives the fit and the model error at each corner, from one run of the model bench at that corner (extracted vfc_core, schematic vfc_shifter and vfc_output).
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +429,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 90.9
      - 3.33
      - 9.5
-     - 1.37
+     - 1.31
    * - tt
      - slow
      - -452
@@ -437,7 +437,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 5.1
      - 0.03
      - 51.6
-     - 0.54
+     - 1.20
    * - ss_cold
      - fast
      - -189
@@ -445,7 +445,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 238.6
      - 6.50
      - 7.0
-     - 2.12
+     - 1.62
    * - ss_cold
      - slow
      - -48
@@ -453,7 +453,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 44.0
      - 0.08
      - 10.4
-     - 0.61
+     - 1.49
    * - ss_hot
      - fast
      - -1221
@@ -461,7 +461,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 59.8
      - 1.09
      - 7.5
-     - 1.33
+     - 1.89
    * - ss_hot
      - slow
      - -683
@@ -469,7 +469,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 7.1
      - 0.01
      - 7.5
-     - 1.01
+     - 1.85
    * - ff_cold
      - fast
      - -391
@@ -477,7 +477,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 70.6
      - 5.10
      - 12.8
-     - 1.74
+     - 1.43
    * - ff_cold
      - slow
      - -226
@@ -485,7 +485,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 23.3
      - 0.16
      - 75.9
-     - 0.47
+     - 1.24
    * - ff_hot
      - fast
      - -2106
@@ -493,7 +493,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 121.9
      - 5.25
      - 9.2
-     - 1.49
+     - 2.13
    * - ff_hot
      - slow
      - -1406
@@ -501,7 +501,7 @@ The extracted core's switching delay falls almost as 1/Is over the span, faster 
      - 152.4
      - 0.65
      - 9.2
-     - 1.18
+     - 1.69
 
 Layout
 ------
