@@ -232,6 +232,11 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
      - serious
      - A one-resistor sweep (bench resistors) showed that ngspice applies res_high_po's coefficient (0.972 times at -40 C and 1.061 times at 125 C) and its thermal noise, and not res_xhigh_po's. The shifter is biased through res_high_po_0p35 of 350 um, with no res_xhigh_po left in ip/. The source keeps a Vsd of 227 mV or more, 173 mV over its Vdsat, at every corner (note "Shifter bias resistor"). The finding's 83 and 41 mV were Vsd over Vdsat.
      - bench bias at five corners, bench noise, tempco at tt.
+   * - 18
+     - The model's switching delay was the half period less C times the swing over Is, worked back from the very block run that it modelled, so at every table point the model repeated the transistors.
+     - serious
+     - The delay is t_d = a + b / sqrt(Is) on each range, fitted by weighted least squares over ten vg points of the extracted core from -4 to 106% of the span, none at the five inputs that the rows compare, and the swing stays a table over current. The pair's square law is fitted from vin_min to 70% of the span, so a pair that leaves it at the top shows in the error (note "Mirror fault absorbed by the square-law refit"). The fit leaves at most 6.5% of a half period on the fast range (ss_cold, below the span) and 0.65% on the slow range, and model_fast and model_slow read 1.31 to 2.13% and 1.20 to 1.85% at the five corners. Planted fault 2 gives 3.23% at tt and 12.61% at ss_cold.
+     - model_fast and model_slow at five corners; planted fault 2 in the faults check of ``signoff run signoff/vfc.toml``.
    * - 19
      - en falling while fout was high reset the divider at once, leaving pulses of 0.78 to 2.14 ns on fout at ff_hot and ss_cold.
      - serious

@@ -42,8 +42,8 @@ proc model::probe_core {text {mirror xpair_ndrain} {pair_drain xpair_pdrain}} {
         error "vfc_core has no .ends"
     }
     set body [string range $text $body_start $end]
-    if {[string trim $ports] ne "vdd vss vg en slow drain_a drain_b"} {
-        error "vfc_core has the ports '[string trim $ports]', not vdd vss vg en slow drain_a drain_b"
+    if {[string trim $ports] ne "vdd vss vg run slow drain_a drain_b"} {
+        error "vfc_core has the ports '[string trim $ports]', not vdd vss vg run slow drain_a drain_b"
     }
 
     set count [dict create sink_a 0 sink_b 0 pair 0]
@@ -76,7 +76,7 @@ proc model::probe_core {text {mirror xpair_ndrain} {pair_drain xpair_pdrain}} {
             error "no device of the [string map {_ " "} $part] found in vfc_core"
         }
     }
-    set result ".subckt vfc_core_probe vdd vss vg en slow drain_a drain_b sink_a sink_b meter_a meter_b $pair_drain meter_pair\n"
+    set result ".subckt vfc_core_probe vdd vss vg run slow drain_a drain_b sink_a sink_b meter_a meter_b $pair_drain meter_pair\n"
     append result [join $lines \n]
     append result ".ends vfc_core_probe\n"
     return $result
@@ -458,11 +458,11 @@ proc model::core_deck {vgs range} {
     append deck ".include core_probe.spice\n"
     append deck ".param vg_level=0 range_slow=0\n"
     append deck "vsupply vdd 0 {vdd}\nvvg vg 0 {vg_level}\n"
-    append deck "venable en_source 0 pwl(0 0 5n 0 6n {vdd})\nrenable en_source en 50\n"
+    append deck "venable en_source 0 pwl(0 0 5n 0 6n {vdd})\nrenable en_source run 50\n"
     append deck "vslow slow_source 0 {vdd * range_slow}\nrslow slow_source slow 50\n"
     append deck "vmeter_a sink_a meter_a 0\nvmeter_b sink_b meter_b 0\nvmeter_pair pair_drain meter_pair 0\n"
-    append deck "xcore vdd 0 vg en slow drain_a drain_b sink_a sink_b meter_a meter_b pair_drain meter_pair vfc_core_probe\n"
-    append deck "xoutput vdd 0 drain_a drain_b en fout vfc_output\ncload fout 0 100f\n"
+    append deck "xcore vdd 0 vg run slow drain_a drain_b sink_a sink_b meter_a meter_b pair_drain meter_pair vfc_core_probe\n"
+    append deck "xoutput vdd 0 drain_a drain_b run output_run fout vfc_output\ncload fout 0 100f\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     append deck "save v(drain_a) v(drain_b) v(sink_a) v(sink_b) i(vmeter_a) i(vmeter_b) i(vmeter_pair)\n"
     set slow [expr {$range eq "slow"}]

@@ -17,7 +17,7 @@ proc scratch_file {name text} {
 # an extracted core in miniature: two sinks (one listed source first), a mirror diode, the
 # pair and a multivibrator device on sink_a
 set core_text {* extracted
-.subckt vfc_core vdd vss vg en slow drain_a drain_b
+.subckt vfc_core vdd vss vg run slow drain_a drain_b
 X0 sink_a xpair_ndrain vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
 X1 vss xpair_ndrain sink_b vss sky130_fd_pr__nfet_01v8 w=10 l=1
 X2 xpair_ndrain xpair_ndrain vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
@@ -37,7 +37,7 @@ test probe-meters {the sinks' and the pair's drains move to the meters, nothing 
         [regexp -line {^X3 meter_pair vg vss vss } $text] \
         [regexp -line {^X4 drain_a drain_b sink_a sink_a } $text] \
         [regexp -line {^C0 sink_a vss 1f$} $text] \
-        [regexp -line {^\.subckt vfc_core_probe vdd vss vg en slow drain_a drain_b sink_a sink_b meter_a meter_b xpair_pdrain meter_pair$} $text] \
+        [regexp -line {^\.subckt vfc_core_probe vdd vss vg run slow drain_a drain_b sink_a sink_b meter_a meter_b xpair_pdrain meter_pair$} $text] \
         [regexp -line {^\.ends vfc_core_probe$} $text]
 } -result {1 1 1 1 1 1 1 1}
 
@@ -58,7 +58,7 @@ test probe-ports {a core with other ports fails} -body {
 } -returnCodes error -match glob -result {vfc_core has the ports*}
 
 test fixture-cells {the fixture keeps the top level and drops the cells the netlist holds} -body {
-    set netlist ".subckt vfc_shifter vdd vss vin vg\n.ends\n.subckt vfc_output vdd vss drain_a drain_b en fout\n.ends\n"
+    set netlist ".subckt vfc_shifter vdd vss vin vg\n.ends\n.subckt vfc_output vdd vss drain_a drain_b en run fout\n.ends\n"
     set text [model::fixture [file join $root benches fixture.spice] $netlist]
     list [regexp -line {^\.subckt vfc vdd} $text] [regexp -line {^\.include} $text] \
         [regexp -line {^\.subckt vfc_shifter} $text] [regexp -line {^\.param vin_min} $text] \
