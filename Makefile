@@ -76,7 +76,7 @@ test: rtl layout check swing
 # datasheet curves from the last whole signoff run
 plots:
 	bash scripts/setup.sh plots
-	tclsh scripts/plots.tcl build/signoff/vfc/spec doc
+	tclsh scripts/plots.tcl build/signoff/vfc/spec build/signoff/behaviour/spec doc
 
 clean:
 	rm -rf build

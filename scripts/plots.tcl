@@ -1,17 +1,18 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plots.tcl RUN_FOLDER OUTPUT_FOLDER
+# usage: tclsh scripts/plots.tcl RUN_FOLDER BEHAVIOUR_FOLDER OUTPUT_FOLDER
 # Draws the datasheet's curves from the function, linearity and startup runs of a
 # whole signoff run (RUN_FOLDER is build/signoff/vfc/spec): transfer.png,
-# linearity.png and startup.png.
+# linearity.png and startup.png; and overrange.png from the overrange runs of the
+# project's own configuration (BEHAVIOUR_FOLDER is build/signoff/behaviour/spec).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here figures.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER OUTPUT_FOLDER"
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER BEHAVIOUR_FOLDER OUTPUT_FOLDER"
     exit 2
 }
-lassign $argv runs outputs
+lassign $argv runs behaviour outputs
 
 set vin_min [figures::vin_min]
 
@@ -125,8 +126,38 @@ foreach {corner vdd} $corners {
     lappend plots "'$work/$corner.startup.dat' using 1:2 with lines title '$corner'"
 }
 puts $channel "plot [join $plots {, }]"
+
+# fast range from the top of the span to vdd, every step of the sweep
+foreach {corner vdd} $corners {
+    set folder [file join $behaviour overrange $corner]
+    set steps [lsort -integer [lmap path [glob -directory $folder over_*.data] {
+        regsub {^over_(\d+)\.data$} [file tail $path] {\1}
+    }]]
+    if {[llength $steps] < 2 || [lindex $steps end] != [llength $steps] - 1} {
+        error "the over-range sweep at $corner holds steps $steps"
+    }
+    set channel_data [open [file join $work $corner.overrange.dat] w]
+    foreach step $steps {
+        lassign [figures::point $folder over_$step $vdd] frequency swings
+        if {!$swings} {
+            set frequency 0.0
+        }
+        puts $channel_data [format "%.4f %.4f" [expr {$vin_min + $figures::span * (1 + 0.1 * $step)}] [expr {$frequency / 1e6}]]
+    }
+    close $channel_data
+}
+puts $channel "set output '[file join $outputs overrange.png]'
+set title 'fout above the span, fast range'
+set xlabel 'vin (V)'
+set ylabel 'fout (MHz)'
+set key outside right"
+set plots {}
+foreach {corner vdd} $corners {
+    lappend plots "'$work/$corner.overrange.dat' using 1:2 with linespoints title '$corner'"
+}
+puts $channel "plot [join $plots {, }]"
 close $channel
 
 exec gnuplot $script
 file delete -force $work
-puts "wrote transfer.png, linearity.png and startup.png in $outputs"
+puts "wrote transfer.png, linearity.png, startup.png and overrange.png in $outputs"
