@@ -296,6 +296,10 @@ Above the span the pair current keeps rising with the input until vg reaches vdd
 
 The lowest fout is in percent of the full scale of the same run. The rate rises at every step up to the flat part, and the flat part stays within 0.01% of the highest rate. The highest rate sets the counter's fin constraint.
 
+.. image:: overrange.png
+
+fout against the input from the top of the span to vdd on the fast range at the five corners, from the overrange bench of the whole run of signoff/behaviour.toml.
+
 Transfer curves
 ---------------
 

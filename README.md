@@ -11,12 +11,13 @@ At ss_cold the pfet_01v8 loads take about 1 V of the 1.62 V supply, which left t
          nfet diode in its   │ vfc_pair: nfet_01v8 pair ─► pfet_lvt mirror│
          own p-well, pfet    │           ─► nfet mirror ─► two sinks      │
          source              │ vfc_multivibrator: nfet_01v8_lvt drivers,  │
- slow, en ─────────────────► │   pfet_01v8 loads, C_fast, C_slow switched │
-                             │ vfc_wellbias: load_well, the loads' n-well │
-                             └────────── drain_a, drain_b ────────────────┘
-                                               │
-                                               ▼
-          vfc_output: squarer ─► divide by 2 (reset by en) ─► buffer ─► fout ─► vfc_counter
+ slow ─────────────────────► │   pfet_01v8 loads, C_fast, C_slow switched │
+       ┌── run ────────────► │   and the clamp, held while run is low     │
+       │                     │ vfc_wellbias: load_well, the loads' n-well │
+       │                     └────────── drain_a, drain_b ────────────────┘
+       │                                       │
+       │                                       ▼
+ en ─► vfc_output: squarer ─► divide by 2 (reset while run is low) ─► buffer ─► fout ─► vfc_counter
 ```
 
 ## Ports
@@ -25,8 +26,8 @@ At ss_cold the pfet_01v8 loads take about 1 V of the 1.62 V supply, which left t
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | supply of every block |
 | vss | supply | 0 V | ground and substrate |
-| vin | input | vin_min to vin_min + 0.5 V | analog input; it sinks the shifter bias (at most 2 uA) |
-| en | input | CMOS | high runs; low clamps the multivibrator and resets the divider, with the bias left running |
+| vin | input | vin_min to vin_min + 0.5 V | analog input; it sinks the shifter bias (at most 2 uA). Above the span, up to vdd, the rate never falls below its full-scale value and never stops |
+| en | input | CMOS | high runs; low stops fout after its next falling edge, so no pulse is cut short, then clamps the multivibrator and holds the divider reset, with the bias left running; a stalled core is clamped after a timeout of 0.56 to 0.75 us |
 | slow | input | CMOS | high selects the slow range (about a tenth of the gain) |
 | fout | output | CMOS | pulse output, 50% duty, drives 100 fF |
 
@@ -72,9 +73,21 @@ The figures below are from one `signoff run signoff/vfc.toml` of this design (si
 | counter hold slack, slow and fast | at least 0 ns | 0.220 and 0.101 | | | | | met |
 | temperature coefficient at mid-scale (stretch) | at most 1500 ppm/C | 3403 | | | | | missed, gates nothing |
 
-The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. ss_cold is the tightest corner for both linearity rows, because vin_min balances the top of the fast range, where the loads take most of the supply, against the bottom of the slow range (note "Fast-range linearity and gain ratio at ss_cold" in doc/failures/). The faults check of the same run counts all three planted faults of signoff/vfc.toml: fault 1 (the slow switches on the inverted range signal) brings the gain ratio to 0.090 to 0.105 at the five corners, fault 2 (the PMOS mirror as pfet_01v8 at L = 1 um) brings model_fast to 4.96% at ss_cold, and the logic fault early_done gives 8 failures on the counter bench. Every row of signoff/vfc.toml is met and the run ends `SIGNOFF PASS`. Its figures are of the extracted layout, whose extraction gives each driver's isolated p-well junction as 5.7 fF of plain capacitance where the kit's diode gives 24.7 fF. With that difference added on each sink in a debug deck, the full scale at ss_hot is 80.6 MHz. signoff/pending lists that gap with the misses of the corner crossings and the parts of the plan not built yet (the model's delay of physical form, the run signal of the enable and the over-range behaviour).
+The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. ss_cold is the tightest corner for both linearity rows, because vin_min balances the top of the fast range, where the loads take most of the supply, against the bottom of the slow range (note "Fast-range linearity and gain ratio at ss_cold" in doc/failures/). The faults check of the same run counts all three planted faults of signoff/vfc.toml: fault 1 (the slow switches on the inverted range signal) brings the gain ratio to 0.090 to 0.105 at the five corners, fault 2 (the PMOS mirror as pfet_01v8 at L = 1 um) brings model_fast to 4.96% at ss_cold, and the logic fault early_done gives 8 failures on the counter bench. Every row of signoff/vfc.toml is met and the run ends `SIGNOFF PASS`. Its figures are of the extracted layout, whose extraction gives each driver's isolated p-well junction as 5.7 fF of plain capacitance where the kit's diode gives 24.7 fF. With that difference added on each sink in a debug deck, the full scale at ss_hot is 80.6 MHz. signoff/pending lists that gap with the misses of the corner crossings and the part of the plan not simulated yet (the well's settling after the supply rises).
 
-signoff/behaviour.toml holds the load well to the plan's limits at ss_cold, at ss, 1.98 V and -40 C, at ss_hot, at ff_hot and at ff, 1.98 V and 125 C. In the same CI run the largest forward bias of a junction into the well was 366 mV at -40 C (limit 400) and 53 mV at 125 C (limit 200), with en high or low, and the well drew under 0.001 uA at every corner (`SIGNOFF PASS`).
+signoff/behaviour.toml holds the converter to limits of the plan's own beyond the specification's rows, in the same CI run (`SIGNOFF PASS`):
+
+| Row | Limit | Corners | Worst figure |
+|---|---|---|---|
+| forward bias into the load well, -40 C | at most 400 mV | ss_cold, ss at 1.98 V | 366 mV |
+| forward bias into the load well, 125 C | at most 200 mV | ss_hot, ff_hot, ff at 1.98 V | 53 mV |
+| current into the load well, running or clamped | at most 0.1 uA | the same five | under 0.001 uA |
+| shortest fout pulse, en dropped at eight phases at full scale | at least 0.4 periods | ss_cold, ff_hot | 0.434 |
+| shortest fout pulse, stalled core released with en low | at least 0.4 periods | ss_cold, ff_hot | 31.7 |
+| fout and run at the end of that case | low | ss_cold, ff_hot | low |
+| lowest rate from the top of the span to vdd | at least 99.5% of full scale | the five corners | 100% |
+| steps of that sweep where fout stops | 0 | the five corners | 0 |
+| highest rate of that sweep | at most 476 MHz, the counter's 2.1 ns | the five corners | 423.6 MHz (ff_cold) |
 
 signoff/core.toml checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, the planted layout fault, and the full scale of the whole converter with the extracted core (83.2 MHz at ss_hot, the least of the five corners). The core measures 57.4 by 136.7 um (7846 um2) and is plotted in doc/layout.png.
 
