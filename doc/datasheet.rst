@@ -252,7 +252,7 @@ ss_cold is the tightest corner for both linearity rows. There the loads take mos
 Over-range
 ~~~~~~~~~~
 
-Above the span the pair current keeps rising with the input until vg reaches vdd, where the shifter's current source has no Vsd left, and the rate is flat from there to an input of vdd. The rate must never fall below the full scale of the same corner and never stop, so an input above the span always reads at or above the full-scale code. The overrange bench (``signoff sim signoff/vfc.toml overrange --corner C``, one run at each corner outside the whole run, extracted core) steps the input on the fast range from the top of the span to vdd by 50 mV, each step a 120 ns transient from the clamped state read over its last four periods. Its first step repeats the full-scale row above.
+Above the span the pair current keeps rising with the input until vg reaches vdd, where the shifter's current source has no Vsd left, and the rate is flat from there to an input of vdd. The rate must never fall below the full scale of the same corner and never stop, so an input above the span always reads at or above the full-scale code. The overrange bench of signoff/behaviour.toml (extracted core, in the same CI run as the characteristics above, and the same figures from ``signoff sim signoff/vfc.toml overrange --corner C``) steps the input on the fast range from the top of the span to vdd by 50 mV, each step a 120 ns transient from the clamped state read over its last four periods. Its first step repeats the full-scale row above.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +321,7 @@ fout after en rises with the input at vin_min on the fast range, one trace for e
 Enable and disable
 ------------------
 
-The figures below come from the enable and enable_stalled benches (``signoff sim signoff/vfc.toml enable --corner C``, and likewise enable_stalled), run on the extracted vfc_core with vfc_output from its schematic, and not from the whole run above. The enable bench runs the fast range at full scale, drops en at eight evenly spaced phases of one fout period, each from the same running state, and raises it again 100 ns later. Its shortest pulse is the shortest high or low time of fout over the eight runs, from the first rise to the end, leaving out the low time that spans the disable. The stop time is the longest time from en falling through half the supply to the last fall of fout before en rises again.
+The figures below come from the enable and enable_stalled benches (``signoff sim signoff/vfc.toml enable --corner C``, and likewise enable_stalled), run on the extracted vfc_core with vfc_output from its schematic. The whole run of signoff/behaviour.toml in the same CI run as the characteristics above runs both benches at ss_cold and ff_hot and gives the same figures there. The enable bench runs the fast range at full scale, drops en at eight evenly spaced phases of one fout period, each from the same running state, and raises it again 100 ns later. Its shortest pulse is the shortest high or low time of fout over the eight runs, from the first rise to the end, leaving out the low time that spans the disable. The stop time is the longest time from en falling through half the supply to the last fall of fout before en rises again.
 
 .. list-table::
    :header-rows: 1
