@@ -148,10 +148,10 @@ Every figure of the converter below comes from one whole run of ``signoff run si
    * - linearity
      - fast range, 10 to 90%
      - at most 2
-     - 0.09
-     - 1.64
-     - 0.13
-     - 0.30
+     - 0.10
+     - 1.58
+     - 0.12
+     - 0.38
      - 0.22
      - % of full scale
    * - linearity
@@ -175,29 +175,29 @@ Every figure of the converter below comes from one whole run of ``signoff run si
    * - duty cycle
      - full scale, fast range
      - 45 to 55
-     - 48.8
-     - 47.5
-     - 49.2
      - 48.5
-     - 49.0
+     - 46.9
+     - 48.9
+     - 48.1
+     - 48.7
      - %
    * - start-up
      - en to a settled period, vin_min, fast range
      - at most 200
-     - 34.0
-     - 36.8
-     - 44.0
-     - 23.0
-     - 52.2
+     - 34.8
+     - 37.5
+     - 45.0
+     - 23.7
+     - 53.0
      - ns
    * - power
      - full scale, fast range
      - at most 1.5 at tt
-     - 0.699
-     - 0.532
-     - 0.430
-     - 1.145
-     - 0.579
+     - 0.703
+     - 0.535
+     - 0.433
+     - 1.155
+     - 0.584
      - mW
    * - supply current with en low
      - vin_min
@@ -211,29 +211,29 @@ Every figure of the converter below comes from one whole run of ``signoff run si
    * - count error, counter in the loop
      - 2 us gate, half scale, fast range
      - at most 1
-     - 0.53
-     - 0.95
+     - 0.54
+     - 0.05
      - 0.21
-     - 0.30
+     - 0.31
      - 0.52
      - counts
    * - model error
      - fast range, 5 inputs
      - at most 3
-     - 0.47
-     - 0.60
-     - 0.91
-     - 0.44
-     - 0.96
+     - 1.39
+     - 1.63
+     - 1.91
+     - 1.43
+     - 2.14
      - % of full scale
    * - model error
      - slow range, 5 inputs
      - at most 3
-     - 0.52
-     - 0.57
-     - 0.96
-     - 0.40
-     - 0.99
+     - 1.19
+     - 1.49
+     - 1.84
+     - 1.24
+     - 1.69
      - % of full scale
    * - temperature coefficient
      - mid-scale, fast range, -40 to 125 C
@@ -482,7 +482,7 @@ With a 2 us gate the count is 77 at vin_min and 300 at full scale on the fast ra
    * - Check
      - Result
      - Run
-   * - counter bench: 107 cases over both ranges, four phases of fin against clk and of the gate against fin, gates of 1 to 4095 cycles, a 278 MHz fin, fin stopped by en low, fin slower than the gate, en falling 0.5 to 3.5 fin periods after the gate
+   * - counter bench: 107 cases over both ranges, four phases of fin against clk and of the gate against fin, gates of 1 to 4095 cycles, a 424 MHz fin, fin stopped by en low, fin slower than the gate, en falling 0.5 to 3.5 fin periods after the gate
      - 0 failures (limit 0)
      - ``signoff sim signoff/vfc.toml counter``, Icarus, with vfc_model at tt
    * - reset test: every input unknown or toggling under reset

@@ -235,7 +235,7 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
    * - 18
      - The model's switching delay was the half period less C times the swing over Is, worked back from the very block run that it modelled, so at every table point the model repeated the transistors.
      - serious
-     - The delay is t_d = a + b / sqrt(Is) on each range, fitted by weighted least squares over ten vg points of the extracted core from -4 to 106% of the span, none at the five inputs that the rows compare, and the swing stays a table over current. The pair's square law is fitted from vin_min to 70% of the span, so a pair that leaves it at the top shows in the error (note "Mirror fault absorbed by the square-law refit"). The fit leaves at most 6.5% of a half period on the fast range (ss_cold, below the span) and 0.65% on the slow range, and model_fast and model_slow read 1.31 to 2.13% and 1.20 to 1.85% at the five corners. Planted fault 2 gives 3.23% at tt and 12.61% at ss_cold.
+     - The delay is t_d = a + b / sqrt(Is) on each range, fitted by weighted least squares over ten vg points of the extracted core from -4 to 106% of the span, none at the five inputs that the rows compare, and the swing stays a table over current. The pair's square law is fitted from vin_min to 70% of the span, so a pair that leaves it at the top shows in the error (note "Mirror fault absorbed by the square-law refit"). The fit leaves at most 6.5% of a half period on the fast range (ss_cold, below the span) and 0.65% on the slow range, and in the CI run model_fast and model_slow read 1.39 to 2.14% and 1.19 to 1.84% at the five corners. In the same run's faults check, planted fault 2 gives model_fast of 12.47% at ss_cold, 4.91% at ss_hot, 4.64% at ff_hot, 3.32% at tt and 2.19% at ff_cold, where the model bench before this change gave 4.96% at ss_cold and 1.19% at tt.
      - model_fast and model_slow at five corners; planted fault 2 in the faults check of ``signoff run signoff/vfc.toml``.
    * - 19
      - en falling while fout was high reset the divider at once, leaving pulses of 0.78 to 2.14 ns on fout at ff_hot and ss_cold.

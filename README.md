@@ -57,23 +57,23 @@ The figures below are from one `signoff run signoff/vfc.toml` of this design (si
 | fout at full scale, fast range | at least 80 MHz | 149.9 | 127.4 | 83.2 | 258.5 | 136.2 | met |
 | gain ratio, fast over slow | 8 to 12 | 10.66 | 9.88 | 11.14 | 9.63 | 9.56 | met |
 | gain ratio under mismatch, 20 samples at tt | 8 to 12 | 10.43 to 10.73 | | | | | met |
-| linearity, fast range | at most 2% of full scale | 0.09 | 1.64 | 0.13 | 0.30 | 0.22 | met |
+| linearity, fast range | at most 2% of full scale | 0.10 | 1.58 | 0.12 | 0.38 | 0.22 | met |
 | linearity, slow range | at most 2% of full scale | 1.27 | 1.62 | 1.03 | 0.57 | 0.46 | met |
 | pair overdrive at vin_min | at least 100 mV | 170 | 146 | 170 | 192 | 209 | met |
-| duty cycle at full scale | 45 to 55% | 48.8 | 47.5 | 49.2 | 48.5 | 49.0 | met |
-| start-up at vin_min | at most 200 ns | 34.0 | 36.8 | 44.0 | 23.0 | 52.2 | met |
-| power at full scale | at most 1.5 mW at tt | 0.699 | | | | | met |
-| counter in the loop, 2 us gate | at most 1 count | 0.53 | 0.95 | 0.21 | 0.30 | 0.52 | met |
-| model against transistors, fast range | at most 3% of full scale | 0.47 | 0.60 | 0.91 | 0.44 | 0.96 | met |
-| model against transistors, slow range | at most 3% of full scale | 0.52 | 0.57 | 0.96 | 0.40 | 0.99 | met |
+| duty cycle at full scale | 45 to 55% | 48.5 | 46.9 | 48.9 | 48.1 | 48.7 | met |
+| start-up at vin_min | at most 200 ns | 34.8 | 37.5 | 45.0 | 23.7 | 53.0 | met |
+| power at full scale | at most 1.5 mW at tt | 0.703 | | | | | met |
+| counter in the loop, 2 us gate | at most 1 count | 0.54 | 0.05 | 0.21 | 0.31 | 0.52 | met |
+| model against transistors, fast range | at most 3% of full scale | 1.39 | 1.63 | 1.91 | 1.43 | 2.14 | met |
+| model against transistors, slow range | at most 3% of full scale | 1.19 | 1.49 | 1.84 | 1.24 | 1.69 | met |
 | counter bench around the model | 0 failures | 0 | | | | | met |
 | counter outputs unknown after reset | 0 | 0 | | | | | met |
 | counter routing and antenna violations | 0 | 0 | | | | | met |
-| counter setup slack, slow and fast | at least 0 ns | 0.228 and 1.976 | | | | | met |
-| counter hold slack, slow and fast | at least 0 ns | 0.220 and 0.101 | | | | | met |
+| counter setup slack, slow and fast, fin at 2.1 ns | at least 0 ns | 0.067 and 1.334 | | | | | met |
+| counter hold slack, slow and fast | at least 0 ns | 0.206 and 0.093 | | | | | met |
 | temperature coefficient at mid-scale (stretch) | at most 1500 ppm/C | 3403 | | | | | missed, gates nothing |
 
-The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. ss_cold is the tightest corner for both linearity rows, because vin_min balances the top of the fast range, where the loads take most of the supply, against the bottom of the slow range (note "Fast-range linearity and gain ratio at ss_cold" in doc/failures/). The faults check of the same run counts all three planted faults of signoff/vfc.toml: fault 1 (the slow switches on the inverted range signal) brings the gain ratio to 0.090 to 0.105 at the five corners, fault 2 (the PMOS mirror as pfet_01v8 at L = 1 um) brings model_fast to 4.96% at ss_cold, and the logic fault early_done gives 8 failures on the counter bench. Every row of signoff/vfc.toml is met and the run ends `SIGNOFF PASS`. Its figures are of the extracted layout, whose extraction gives each driver's isolated p-well junction as 5.7 fF of plain capacitance where the kit's diode gives 24.7 fF. With that difference added on each sink in a debug deck, the full scale at ss_hot is 80.6 MHz. signoff/pending lists that gap with the misses of the corner crossings and the part of the plan not simulated yet (the well's settling after the supply rises).
+The pair overdrive is the lower of the fast-range line's zero-frequency input and the simulated vgs - vth of a replica pair unit at vin_min. ss_cold is the tightest corner for both linearity rows, because vin_min balances the top of the fast range, where the loads take most of the supply, against the bottom of the slow range (note "Fast-range linearity and gain ratio at ss_cold" in doc/failures/). The faults check of the same run counts all three planted faults of signoff/vfc.toml: fault 1 (the slow switches on the inverted range signal) brings the gain ratio to 0.090 to 0.105 at the five corners, fault 2 (the PMOS mirror as pfet_01v8 at L = 1 um) brings model_fast over 3% at four of the five corners (12.47% at ss_cold, 3.32% at tt, and 2.19% at ff_cold, the one corner where it stays under), and the logic fault early_done gives 4 failures on the counter bench. Every row of signoff/vfc.toml is met and the run ends `SIGNOFF PASS`. Its figures are of the extracted layout, whose extraction gives each driver's isolated p-well junction as 5.7 fF of plain capacitance where the kit's diode gives 24.7 fF. With that difference added on each sink in a debug deck, the full scale at ss_hot is 80.6 MHz. signoff/pending lists that gap with the misses of the corner crossings and the part of the plan not simulated yet (the well's settling after the supply rises).
 
 signoff/behaviour.toml holds the converter to limits of the plan's own beyond the specification's rows, in the same CI run (`SIGNOFF PASS`):
 
