@@ -623,7 +623,7 @@ proc model::fit_and_compare {folder vdd vin_min netlist converters} {
     # The pair's square law, least squares on the pair current that each run measured, and the
     # mirror ratio, least squares on the slow range's runs, whose sinks stay in saturation (at
     # the ss_cold top the fast range's sinks end each ramp in triode and carry less). The law is
-    # fitted below the top third of the span and holds over the rest, because a pair short of
+    # fitted from vin_min to 70% of the span and holds over the rest, because a pair short of
     # drain headroom leaves it at the top, and a fit through those points would follow it there
     # and hide it from the model error.
     set pair_currents [lmap point $points(fast) {dict get $point pair}]
