@@ -57,7 +57,7 @@ The table and the figures below are from the last ``make crossings``, on the des
 
 **Pair Vds at the top of the span, ss_lowrc_cold and tt_cold_low.** At 1.62 V and -40 C the pair runs more overdrive at the top of the span than at the specification's ss_cold corner, because vin_min rose to 0.17 V to balance the two ranges at ss_cold. It keeps -4 mV of Vds above its overdrive at ss_lowrc_cold and 92 mV at tt_cold_low, where the budget asks for 0.1 V. The Vdsat of the model is lower, so the pair stays saturated, by 163 and 254 mV. No row of the specification holds this budget, and both are recorded here as misses.
 
-**Lowest source point, ss_lowrc_cold.** The sources reach 0.094 V at worst over the bench's currents of 4 to 40 uA, against the 0.10 V that the sinks need, and 0.065 V at the pair's own full-scale current at this crossing (0.031 V before the load well). The core on the bench runs at every current and every point of the span, and its frequency now rises evenly up to full scale (287.9 and 305.4 MHz at 90 and 100% of the span). The miss is recorded here.
+**Lowest source point, ss_lowrc_cold.** The sources reach 0.094 V at worst over the bench's currents of 4 to 40 uA, against the 0.10 V that the sinks need, and 0.065 V at the pair's own full-scale current at this crossing (0.031 V before the load well). The core on the bench runs at every current and every point of the span, and its frequency now rises evenly up to full scale (287.9 and 305.4 MHz at 90 and 100% of the span). The whole converter's fast-range linearity misses the specification's 2% at this crossing. Both misses are recorded here.
 
 **Drain common mode, ff_highrc_cold, ff_highrc_hot and ff_hot_high.** The load well lowers the loads' threshold, so the drains sit higher than before. Over the bench's currents of 4 to 40 uA the highest drain level is 1.34 V at ff_highrc_cold and 1.29 V at ff_highrc_hot, above the window of 0.65 to 1.25 V. At the pair's own current at vin_min it is 1.27 and 1.21 V. At ff, 1.98 V and 125 C the drains follow the supply and sit at 1.48 to 1.62 V, 0.36 to 0.50 V under vdd. The whole converter runs at ff_hot_high on the wells bench, and the function and duty rows hold at ff_cold and ff_hot on the extracted core, but the squarer's input window is not held there and the miss is recorded here.
 

@@ -12,7 +12,7 @@ en high runs the converter. vfc_output turns en into run, the core's enable. run
 
 en is sampled on the clock edge that would raise fout. Once it has been sampled low, fout ends the high time in progress on its normal edge and stays low, and run falls as soon as the divider holds low on both of its latches. Every pulse on fout is therefore a whole half period, whatever the phase at which en falls. A core that stops with fout high (an input below the span) gives no further clock edge, so a timeout also drops run once en has been low for longer than the slowest half period of fout, and the clamp then ends that high time. The timeout is a MOS capacitor discharged through a res_high_po resistor from the moment en falls and recharged within a few ns when en rises.
 
-The shifter is biased from a poly resistor, so its overdrive, and the pair's with it, rises with temperature and the pair current at the top of the span changes less from -40 to 125 C than the mobility would make it. The same resistor makes the bias follow the supply. At tt the pair overdrive at vin_min moves by about 47 mV from 1.62 to 1.98 V, and the full scale by about 6%, a figure worked out in the design review of that change and not measured by any row.
+The shifter is biased from a poly resistor, so its overdrive, and the pair's with it, rises with temperature and the pair current at the top of the span changes less from -40 to 125 C than the mobility would make it. The same resistor makes the bias follow the supply. At tt the pair overdrive at vin_min moves by about 47 mV from 1.62 to 1.98 V. The full scale rises with the supply as well, and no row measures by how much.
 
 The loads and the enable clamp sit in an n-well of their own, load_well, which is forward-biased below vdd to lower their threshold where the supply is short. The bias is a share of the vsg of a pfet_01v8 diode at low density, taken by a resistor divider whose output is at most 7.7 kohm at nominal resistance and is decoupled to vdd by 0.22 pF, less the drop of a current that a mirror of four times the diode's width injects into the divider's output. That current grows as the diode's vsg falls with temperature, so the forward bias is 366 mV at ss_cold and 53 mV or less at 125 C, and it falls as the supply rises (327 mV at ss, 1.98 V and -40 C). The well draws under 0.001 uA at every corner (wells bench of signoff/behaviour.toml, extracted core, in the same CI run as the characteristics below).
 

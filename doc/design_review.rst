@@ -200,7 +200,7 @@ The extracted core stopped at 90 and 100% of the span at ss_cold, with both sour
    * - C5
      - The resistor bias follows the supply, so the pair overdrive at vin_min moves 47.5 mV from 1.62 to 1.98 V at tt (32.5 mV before), and the full scale about 5.7%.
      - minor
-     - None in this change. The datasheet gives the supply sensitivity.
+     - None. No row measures the full scale's supply sensitivity.
      - None. No row covers supply pushing.
    * - C6
      - The shifter bias is 0.29 to 0.88 uA over the corners, crossings and supplies, not 1 to 2 uA, and the diode sits at 0.10 to 0.31 V of overdrive, which is moderate inversion at the cold ff crossings.
