@@ -211,7 +211,7 @@ The extracted core stopped at 90 and 100% of the span at ss_cold, with both sour
 Review of the drawn core
 ------------------------
 
-The whole converter with vfc_core drawn and extracted was reviewed in three parts by reviewers who had no part in the design: the headroom at ss_cold with trial decks on copies of the extracted netlist, the netlists, model and fixture against the kit's model cards, and the behaviour outside the rows. A last reviewer read the changed plan alone. The rows below are the findings that the load well, the shifter bias, the fixture, the model's delay, the enable logic and the over-range input answer. Finding 16 is superseded by finding 24. Unless a row says otherwise, its figures come from ``signoff sim signoff/vfc.toml BENCH --samples 0`` on the drawn core, extracted, at the five corners.
+The whole converter with vfc_core drawn and extracted was reviewed in three parts by reviewers who had no part in the design: the headroom at ss_cold with trial decks on copies of the extracted netlist, the netlists, model and fixture against the kit's model cards, and the behaviour outside the rows. A last reviewer read the changed plan alone. The rows below are the findings that the load well, the shifter bias, the fixture, the model's delay, the enable logic, the over-range input and the wait for en after power-up answer. Finding 16 is superseded by finding 24. Unless a row says otherwise, its figures come from ``signoff sim signoff/vfc.toml BENCH --samples 0`` on the drawn core, extracted, at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +277,11 @@ The whole converter with vfc_core drawn and extracted was reviewed in three part
      - serious
      - The sweep ran before the swap. The bias spreads 0.30 to 0.67 uA (2.2:1) at the five corners, the high resistor corner adds 10.1% to res_high_po, and the top sink current at ss_hot rose 0.7% with the swap. With vin_min at 0.17 V the full scale at ss_hot is 83.2 MHz and the overdrive at vin_min at least 146 mV.
      - bench bias at five corners; fullscale_frequency and overdrive_bottom at every corner.
+   * - 27
+     - en raised 100 ns after vdd rose from 0. The first settled period came 222 to 486 ns after en.
+     - serious
+     - en is raised at least 1 us after vdd reaches its range.
+     - row powerup_start of signoff/behaviour.toml (powerup bench).
 
 Review of the load well bias
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -120,13 +120,20 @@ proc figures::linearity {folder vdd} {
     say overdrive_mv [expr {1e3 * min($line_overdrive, [lindex $pair 0])}]
 }
 
-proc figures::startup {folder vdd} {
-    set waveform [load $folder startup]
-    lassign [fout $waveform] times values
+# the one rise of en through half the supply
+proc figures::enable_rise {waveform vdd} {
+    set times [measure::column $waveform time]
     set enable [measure::crossings $times [measure::column $waveform v(en)] [expr {$vdd / 2.0}] rise]
     if {[llength $enable] != 1} {
         error "en rises [llength $enable] times, not once"
     }
+    return [lindex $enable 0]
+}
+
+proc figures::startup {folder vdd} {
+    set waveform [load $folder startup]
+    lassign [fout $waveform] times values
+    set enable [enable_rise $waveform $vdd]
 
     # the run must start from the clamped state
     set low_until [lindex [measure::crossings $times [measure::column $waveform v(en)] [expr {0.01 * $vdd}] rise] 0]
@@ -134,11 +141,18 @@ proc figures::startup {folder vdd} {
     if {$run > 0.1 * $vdd} {
         error "run reaches [format %.3g $run] V before en rises, so the core does not start clamped"
     }
-    say start_ns [expr {1e9 * [measure::startup $times $values $vdd [lindex $enable 0]]}]
+    say start_ns [expr {1e9 * [measure::startup $times $values $vdd $enable]}]
 
     # supply current with en low, over the 10 ns before en starts to rise
     set current [measure::column $waveform i(vdd)]
     say standby_ua [expr {-1e6 * [measure::mean $times $current [expr {$low_until - 10e-9}] $low_until]}]
+}
+
+# start-up from en after the supply ramp, with no initial condition
+proc figures::powerup {folder vdd} {
+    set waveform [load $folder powerup]
+    lassign [fout $waveform] times values
+    say start_ns [expr {1e9 * [measure::startup $times $values $vdd [enable_rise $waveform $vdd]]}]
 }
 
 proc figures::cosim {folder vdd} {
@@ -336,7 +350,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     set bench [lindex $argv 0]
-    if {$bench ni {function fullscale gain linearity startup cosim tempco overrange enable enable_stalled}} {
+    if {$bench ni {function fullscale gain linearity startup powerup cosim tempco overrange enable enable_stalled}} {
         puts stderr "no figures for bench $bench"
         exit 2
     }

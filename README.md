@@ -27,7 +27,7 @@ At ss_cold the pfet_01v8 loads take about 1 V of the 1.62 V supply, which left t
 | vdd | supply | 1.62 to 1.98 V | supply of every block |
 | vss | supply | 0 V | ground and substrate |
 | vin | input | vin_min to vin_min + 0.5 V | analog input; it sinks the shifter bias (at most 2 uA). Above the span, up to vdd, the rate never falls below its full-scale value and never stops |
-| en | input | CMOS | high runs; low stops fout after its next falling edge, so no pulse is cut short, then clamps the multivibrator and holds the divider reset, with the bias left running; a stalled core is clamped after a timeout of 0.56 to 0.75 us |
+| en | input | CMOS | high runs, once raised at least 1 us after vdd reaches its range; low stops fout after its next falling edge, so no pulse is cut short, then clamps the multivibrator and holds the divider reset, with the bias left running; a stalled core is clamped after a timeout of 0.56 to 0.75 us |
 | slow | input | CMOS | high selects the slow range (about a tenth of the gain) |
 | fout | output | CMOS | pulse output, 50% duty, drives 100 fF |
 
@@ -88,6 +88,7 @@ signoff/behaviour.toml holds the converter to limits of the plan's own beyond th
 | lowest rate from the top of the span to vdd | at least 99.5% of full scale | the five corners | 100% |
 | steps of that sweep where fout stops | 0 | the five corners | 0 |
 | highest rate of that sweep | at most 476 MHz, the counter's 2.1 ns | the five corners | 423.6 MHz (ff_cold) |
+| start-up at vin_min, en raised 1 us after vdd rises from 0 in 10 ns | at most 200 ns | the five corners | 53.0 ns (ff_hot) |
 
 signoff/core.toml checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, the planted layout fault, and the full scale of the whole converter with the extracted core (83.2 MHz at ss_hot, the least of the five corners). The core measures 57.4 by 136.7 um (7846 um2) and is plotted in doc/layout.png.
 
