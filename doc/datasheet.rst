@@ -320,7 +320,7 @@ Start-up
 
 fout after en rises with the input at vin_min on the fast range, one trace for each corner, from the startup bench of the whole run. The first period starts from the clamped state, and the start-up figure is the time from en at half the supply to the first rising edge of fout that starts a period within 10% of the settled one.
 
-The figure holds with en raised at least 1 us after vdd reaches its range. The powerup bench of signoff/behaviour.toml (extracted core, in the same CI run as the characteristics above) ramps vdd from 0 in 10 ns with no initial condition, at vin_min on the fast range, and raises en 1 us after the ramp. It gives 34.8 ns at tt, 37.5 at ss_cold, 45.0 at ss_hot, 23.7 at ff_cold and 53.0 at ff_hot, the same as the startup bench. With en tied high or raised sooner, the first settled period comes later than 200 ns after en, because the shifter's bias settles on a sub-microamp current after the supply rises. With en raised 100 ns after the ramp the same bench gives 222 to 486 ns, and with en tied to vdd 305 to 592 ns, the longest at ss_cold (``signoff sim signoff/behaviour.toml powerup`` at the five corners with the bench's en source changed).
+The figure holds with en raised at least 1 us after vdd reaches its range. The powerup bench of signoff/behaviour.toml (extracted core, in the same CI run as the characteristics above) ramps vdd from 0 in 10 ns with no initial condition, at vin_min on the fast range, and raises en 1 us after the ramp. It gives 34.8 ns at tt, 37.5 at ss_cold, 45.0 at ss_hot, 23.7 at ff_cold and 53.0 at ff_hot, the same as the startup bench. With en tied high or raised sooner, the first settled period comes later than 200 ns after en, because the shifter's bias settles on a sub-microamp current after the supply rises. With en raised 100 ns after the ramp the same bench gives 222 to 486 ns, and with en tied to vdd 305 to 592 ns, the longest at ss_cold (``signoff sim signoff/behaviour.toml powerup`` at the five corners with the bench's en source changed, extracted core).
 
 Enable and disable
 ------------------
